@@ -1,0 +1,67 @@
+# grovemix build, tests and recorded runs
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES ?= $(shell nproc)
+
+.PHONY: all test unit signoff branch startup reltol clean freeze-exit
+
+all: build/sequencer.vvp build/sequencer_cells.spice
+
+# sequencer RTL for d_cosim
+build/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# sequencer on the kit's cells, for its power
+build/sequencer_cells.v: rtl/sequencer.sv
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/synth.log -p "read_slang $<; synth -top sequencer -flatten; \
+	  dfflibmap -liberty $(LIB_TYPICAL); abc -liberty $(LIB_TYPICAL); opt_clean; \
+	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; stat; write_verilog -noattr $@"
+
+build/sequencer_cells.spice: build/sequencer_cells.v grovemix/netlist.py
+	$(PYTHON) -m grovemix.netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# unit tests, then every configuration in signoff/
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run -j $(CORES) $$config || status=1; \
+	done; exit $$status
+
+# whole branch at the typical corner, with its results table
+branch: all
+	$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml gain concurrent folding --corner typical
+	@cat build/signoff/grovemix.sim.gain+concurrent+folding/spec/table.md
+
+# start-up of the whole branch from a supply ramp, recorded in doc/results
+startup: all
+	@mkdir -p doc/results
+	$(SIGNOFF) sim signoff/grovemix.toml startup --corner typical | tee build/startup.txt
+	$(PYTHON) -m grovemix.record startup build/startup.txt doc/results/startup.md
+
+# sbr_db at reltol 1e-4 and 1e-5, recorded in doc/results
+reltol: all
+	@mkdir -p doc/results
+	$(SIGNOFF) sim -j 2 signoff/grovemix.toml concurrent concurrent_tight --corner typical | tee build/reltol.txt
+	$(PYTHON) -m grovemix.record reltol build/reltol.txt doc/results/reltol.md
+
+clean:
+	rm -rf build
+
+# sequencer leaving freeze while test_code moves
+freeze-exit: build/freeze_exit.vvp
+	vvp -n $<
+
+build/freeze_exit.vvp: benches/freeze_exit_tb.sv rtl/sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -s freeze_exit_tb -o $@ $^

@@ -1,0 +1,18 @@
+* measurement window of the whole-branch benches
+* supply
+vdd vdd 0 {vdd}
+
+* start state: TIA outputs at VCM
+.nodeset v(bb_ii_p)=0.25 v(bb_ii_n)=0.25 v(bb_iq_p)=0.25 v(bb_iq_n)=0.25
+.nodeset v(bb_qi_p)=0.25 v(bb_qi_n)=0.25 v(bb_qq_p)=0.25 v(bb_qq_n)=0.25
+
+* 50 ns to settle, then a 100 ns window of whole cycles of every tone and clock
+.tran 20p 150n 0 20p
+.save v(rf) v(bb_ii_p) v(bb_ii_n) v(bb_iq_p) v(bb_iq_n) v(bb_qi_p) v(bb_qi_n) v(bb_qq_p) v(bb_qq_n)
+.save v(xdut.out_ip) v(xdut.out_in) v(xdut.out_qp) v(xdut.out_qn) v(xdut.vcn) v(xdut.vcp) v(xdut.vmid) i(vdd)
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(rf) v(bb_ii_p) v(bb_ii_n) v(bb_iq_p) v(bb_iq_n) v(bb_qi_p) v(bb_qi_n) v(bb_qq_p) v(bb_qq_n) v(xdut.out_ip) v(xdut.out_in) v(xdut.out_qp) v(xdut.out_qn) v(xdut.vcn) v(xdut.vcp) v(xdut.vmid) i(vdd)
+.endc

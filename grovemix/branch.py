@@ -1,0 +1,100 @@
+"""Figures of a whole-branch run, from its waveform table."""
+
+import math
+
+import numpy as np
+
+from . import measure, waves
+from .measure import MHZ, MeasureError
+
+START = 50e-9
+LENGTH = 100e-9
+SETTLE_SPAN = 20e-9
+
+# -40 dBm available from 50 ohm puts 3.16 mV on the terminated RF node
+TONE_AMPLITUDE = math.sqrt(2 * 1e-7 * 50)
+
+TONES = {
+    "gain": (560 * MHZ, 860 * MHZ),
+    "concurrent": (560 * MHZ, 870 * MHZ),
+    "folding": (560 * MHZ, 660 * MHZ),
+}
+
+OUTPUTS = ("II", "IQ", "QI", "QQ")
+SLOW_NODES = ("v(xdut.out_ip)", "v(xdut.out_in)", "v(xdut.out_qp)", "v(xdut.out_qn)", "v(xdut.vcn)", "v(xdut.vcp)", "v(xdut.vmid)")
+
+
+class Run:
+    """The waveforms of one whole-branch run."""
+
+    def __init__(self, table, bench):
+        if bench not in TONES:
+            raise MeasureError(f"no tones are known for bench {bench!r}")
+        self.table, self.bench = table, bench
+        self.time = waves.column(table, "time")
+        self.rf = waves.column(table, "v(rf)")
+        self.outputs = {name: self.differential(name) for name in OUTPUTS}
+        self.z_low, self.z_high = measure.combined(self.outputs)
+        self.check_tones()
+
+    def differential(self, name):
+        return waves.column(self.table, f"v(bb_{name.lower()}_p)") - waves.column(self.table, f"v(bb_{name.lower()}_n)")
+
+    def check_tones(self):
+        """Each tone of the bench must reach the RF node near its stated level, and no other setting is measured."""
+        for tone in TONES[self.bench]:
+            amplitude = 2 * abs(measure.bin_of(self.time, self.rf, tone, START, LENGTH))
+            if not 0.5 < amplitude / TONE_AMPLITUDE < 2:
+                raise MeasureError(f"the RF node holds {amplitude * 1e3:.3g} mV at {tone / MHZ:g} MHz, "
+                                   f"not about {TONE_AMPLITUDE * 1e3:.3g} mV: the deck's tones differ from bench {self.bench}'s")
+
+    def settle_mv(self):
+        """Largest drift across the window of a TIA output common mode, an LNTA output or a bias rail."""
+        nodes = {f"cm_{name.lower()}": (waves.column(self.table, f"v(bb_{name.lower()}_p)") + waves.column(self.table, f"v(bb_{name.lower()}_n)")) / 2
+                 for name in OUTPUTS}
+        nodes |= {name: waves.column(self.table, name) for name in SLOW_NODES}
+        return max(abs(measure.drift_mv(self.time, value, START, LENGTH, SETTLE_SPAN)) for value in nodes.values())
+
+    def supply_mw(self, vdd):
+        current = measure.bin_of(self.time, waves.column(self.table, "i(vdd)"), 0.0, START, LENGTH).real
+        return -1e3 * current * vdd
+
+    def gains_db(self):
+        low, high = TONES[self.bench]
+        return (measure.conversion_gain_db(self.time, self.rf, self.z_low, low, -measure.OFFSET_LOW, START, LENGTH),
+                measure.conversion_gain_db(self.time, self.rf, self.z_high, high, -measure.OFFSET_LOW, START, LENGTH))
+
+    def sideband_rejection_db(self):
+        return measure.sideband_rejection_db(self.time, self.z_low, self.z_high, START, LENGTH)
+
+    def signal_to_interference_db(self):
+        return measure.signal_to_interference_db(self.time, self.z_low, self.z_high, START, LENGTH)
+
+    def folding_rejection_db(self):
+        wanted, folded = TONES[self.bench]
+        return measure.folding_rejection_db(self.time, self.rf, self.z_low, wanted, folded, START, LENGTH)
+
+
+STARTUP_NODES = ("vbn", "vbp", "gn", "gp", "vcn", "vcp", "vmid", "vcm", "out_ip", "out_in", "out_qp", "out_qn")
+STARTUP_TOLERANCE = 1e-3
+
+
+def startup_figures(table, step=20e-12):
+    """Time for each bias node, and each TIA output common mode, to come within 1 mV of its final value.
+
+    Each node is first averaged over a trailing 20 ns, which holds whole IF, LO and clock periods, so that the
+    switching ripple of the running branch does not count as unsettled.
+    """
+    time = waves.column(table, "time")
+    nodes = {name: waves.column(table, f"v(xdut.{name})") for name in STARTUP_NODES}
+    nodes |= {f"cm_{name.lower()}": (waves.column(table, f"v(bb_{name.lower()}_p)") + waves.column(table, f"v(bb_{name.lower()}_n)")) / 2
+              for name in OUTPUTS}
+    span = int(round(SETTLE_SPAN / step))
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    found = {}
+    for name, value in nodes.items():
+        samples = np.interp(grid, time, value)
+        average = np.convolve(samples, np.ones(span) / span, mode="valid")
+        found[f"{name}_settle_ns"] = 1e9 * measure.settle_time(grid[span - 1:], average, average[-1], STARTUP_TOLERANCE)
+    found["bias_settle_ns"] = max(found.values())
+    return found

@@ -1,0 +1,44 @@
+"""Post script of the whole-branch decks: prints their figures from the run's waveform table."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import waves
+from .branch import Run, startup_figures
+from .measure import MeasureError
+
+
+def figures(bench, folder):
+    table = waves.read(Path(folder) / "waves.txt")
+    if bench == "startup":
+        return startup_figures(table)
+    run = Run(table, bench)
+    found = {"settle_mv": run.settle_mv()}
+    if bench == "concurrent":
+        found["sbr_db"] = run.sideband_rejection_db()
+        found["sir_db"] = run.signal_to_interference_db()
+    elif bench == "folding":
+        found["fold_650_db"] = run.folding_rejection_db()
+    else:
+        raise MeasureError(f"bench {bench!r} has no post script")
+    return found
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m grovemix.post BENCH (in a run folder given by SIGNOFF_DIR)")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    print(f"reading the {argv[1]} run in {folder}")
+    try:
+        found = figures(argv[1], folder)
+    except MeasureError as error:
+        raise SystemExit(f"post script failed: {error}") from None
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,75 @@
+// grovemix sine sequencer
+`timescale 1ns/1ps
+
+module sequencer (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       test_freeze,
+  input  logic [2:0] test_code,
+  output logic [7:0] en
+);
+
+  // Johnson states of the eight codes
+  function automatic logic [3:0] johnson(input logic [2:0] code);
+    case (code)
+      3'd0: johnson = 4'b0000;
+      3'd1: johnson = 4'b0001;
+      3'd2: johnson = 4'b0011;
+      3'd3: johnson = 4'b0111;
+      3'd4: johnson = 4'b1111;
+      3'd5: johnson = 4'b1110;
+      3'd6: johnson = 4'b1100;
+      default: johnson = 4'b1000;
+    endcase
+  endfunction
+
+  // Synchronize test_freeze
+  logic [1:0] freeze_sync;
+  logic       freeze_held;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      freeze_sync <= 2'b00;
+      freeze_held <= 1'b0;
+    end else begin
+      freeze_sync <= {freeze_sync[0], test_freeze};
+      freeze_held <= freeze_sync[1];
+    end
+
+  // test_code is loaded in the first clock of a synchronized freeze only, then the count is held.
+  // Loading on every frozen clock would let a code change during the synchronizer's delay after
+  // test_freeze falls capture a mix of two codes, which is an illegal Johnson state that cycles for ever.
+  wire load = freeze_sync[1] & ~freeze_held;
+  wire hold = freeze_sync[1] & freeze_held;
+
+  // Count
+  logic [3:0] count;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      count <= 4'b0000;
+    else if (load)
+      count <= johnson(test_code);
+    else if (!hold)
+      count <= {count[2:0], ~count[3]};
+
+  // Decode one window per enable
+  wire [7:0] window = {
+    count[2] & ~count[1],   // Q_N_B, code 6
+    count[3] & ~count[0],   // Q_N_A, codes 5 6 7
+    count[1] & ~count[2],   // Q_P_B, code 2
+    count[0] & ~count[3],   // Q_P_A, codes 1 2 3
+    count[3] &  count[0],   // I_N_B, code 4
+    count[1] &  count[2],   // I_N_A, codes 3 4 5
+    ~count[3] & ~count[0],  // I_P_B, code 0
+    ~count[1] & ~count[2]   // I_P_A, codes 7 0 1
+  };
+
+  // Register the enables so that all eight move on one edge
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      en <= 8'h00;
+    else
+      en <= window;
+
+endmodule
