@@ -11,6 +11,9 @@ OFFSET_LOW = 10 * MHZ
 OFFSET_HIGH = 20 * MHZ
 SIR_SPAN = 25 * MHZ
 
+# A carrier below this at its own output means the branch did not convert at all
+SIGNAL_FLOOR = 1e-6
+
 
 class MeasureError(ValueError):
     """The waveforms cannot give the figure asked for."""
@@ -74,6 +77,14 @@ def conversion_gain_db(time, rf, z, rf_frequency, baseband_frequency, start, len
     return db(output / (2 * source))
 
 
+def carrier(time, z, frequency, start, length):
+    """Amplitude of a carrier at its own output, which must be above the floor."""
+    signal = abs(bin_of(time, z, frequency, start, length))
+    if signal < SIGNAL_FLOOR:
+        raise MeasureError(f"the carrier at {frequency / MHZ:g} MHz of its output is {signal:.3g} V: nothing was converted")
+    return signal
+
+
 def sideband_rejection_db(time, z_low, z_high, start, length, offset_low=OFFSET_LOW, offset_high=OFFSET_HIGH):
     """Each carrier's own output over its leak into the other output, at the same baseband frequency; the worse carrier.
 
@@ -81,7 +92,7 @@ def sideband_rejection_db(time, z_low, z_high, start, length, offset_low=OFFSET_
     both bins at ±offset of the other output, added in power.
     """
     def rejection(own, other, offset):
-        signal = abs(bin_of(time, own, -offset, start, length))
+        signal = carrier(time, own, -offset, start, length)
         leak = math.hypot(abs(bin_of(time, other, -offset, start, length)), abs(bin_of(time, other, offset, start, length)))
         if leak == 0:
             raise MeasureError("no leak at all was found: the outputs are not independent waveforms")
@@ -99,6 +110,8 @@ def signal_to_interference_db(time, z_low, z_high, start, length, offset_low=OFF
     def ratio(z, own):
         bins = {frequency: abs(bin_of(time, z, frequency, start, length)) for frequency in frequencies}
         signal = bins.pop(min(bins, key=lambda frequency: abs(frequency - own)))
+        if signal < SIGNAL_FLOOR:
+            raise MeasureError(f"the carrier at {own / MHZ:g} MHz of its output is {signal:.3g} V: nothing was converted")
         return db(signal / max(bins.values()))
 
     return min(ratio(z_low, -offset_low), ratio(z_high, -offset_high))

@@ -221,3 +221,12 @@ def test_settle_time_of_a_node_still_moving_fails():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(MeasureError, match="still outside"):
         measure.settle_time(time, 0.6 + time * 1e5, 0.6, 1e-3)
+
+
+def test_outputs_with_nothing_converted_fail():
+    time = grid()
+    z_low, z_high = leaky_pair(time, (0.0, 0.0), (0.0, 0.0))
+    with pytest.raises(MeasureError, match="nothing was converted"):
+        measure.sideband_rejection_db(time, 1e-9 * z_low, 1e-9 * z_high, START, LENGTH)
+    with pytest.raises(MeasureError, match="nothing was converted"):
+        measure.signal_to_interference_db(time, 1e-9 * z_low, 1e-9 * z_high, START, LENGTH)

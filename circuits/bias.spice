@@ -1,0 +1,51 @@
+* grovemix bias
+
+.subckt bias IREF VBN VBP VCN VCP VMID VCM IBT0 IBT1 IBT2 IBT3 VDD VSS
+
+* plain mirror from IREF
+* Long and wide for low overdrive, so that the sinks on VCP stay saturated at slow_cold.
+XMN0 IREF IREF VSS VSS sg13_lv_nmos w=8u l=1u
+* Copies at 1.25 x IREF (62.5 uA), the current of one finger of a cell at 0.5 mA.
+XMN1 PREF IREF VSS VSS sg13_lv_nmos w=10u l=1u
+XMP0 PREF PREF VDD VDD sg13_lv_pmos w=20u l=1u
+
+* nMOS replica of the cell stack, one finger of each device
+XMPS1 VBN PREF VDD VDD sg13_lv_pmos w=20u l=1u
+XMNR2 VBN VCN RN1 VSS sg13_lv_nmos w=5u l=0.13u
+XMNR1 RN1 VBN VSS VSS sg13_lv_nmos w=5u l=0.13u
+
+* pMOS replica, fed by a copy of the nMOS replica
+XMNR4 VBP VCN RN3 VSS sg13_lv_nmos w=5u l=0.13u
+XMNR3 RN3 VBN VSS VSS sg13_lv_nmos w=5u l=0.13u
+XMPR2 VBP VCP RP1 VDD sg13_lv_pmos w=8u l=0.13u
+XMPR1 RP1 VBP VDD VDD sg13_lv_pmos w=3.5u l=0.13u
+
+* VCN rail
+* Six fingers of the cell's cascode over a triode device, fed 375 uA, hold VCN at the cascode's gate voltage plus about 0.2 V.
+* Switching current drawn from VCN comes out of the stack's share, so the rail sources up to 375 uA.
+XMPU VCN PREF VDD VDD sg13_lv_pmos w=20u l=1u m=6
+XMNA1 VCN VCN NA VSS sg13_lv_nmos w=30u l=0.13u ng=6
+XMNA2 NA VCN VSS VSS sg13_lv_nmos w=5u l=0.5u
+
+* VCP rail
+* Fourteen fingers of the cell's pMOS cascode under a triode device, drained by 875 uA, so that the rail sinks up to 875 uA.
+XMNS VCP IREF VSS VSS sg13_lv_nmos w=10u l=1u m=14
+XMPA2 PA VCP VDD VDD sg13_lv_pmos w=40u l=0.5u ng=2
+XMPA1 VCP VCP PA VDD sg13_lv_pmos w=112u l=0.13u ng=14
+
+* VMID shunt
+* A diode-connected inverter holds VMID near VDD/2 in class AB, because no follower fits at mid-supply at slow_cold.
+XMPM VMID VMID VDD VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMNM VMID VMID VSS VSS sg13_lv_nmos w=5u l=0.5u
+
+* VCM
+XMPV VCM PREF VDD VDD sg13_lv_pmos w=20u l=1u
+* 4 kohm at 62.5 uA gives 0.25 V.
+XRV VCM VSS VSS rsil w=0.5u l=293u
+
+* TIA bias sinks
+XMT0 IBT0 IREF VSS VSS sg13_lv_nmos w=8u l=1u
+XMT1 IBT1 IREF VSS VSS sg13_lv_nmos w=8u l=1u
+XMT2 IBT2 IREF VSS VSS sg13_lv_nmos w=8u l=1u
+XMT3 IBT3 IREF VSS VSS sg13_lv_nmos w=8u l=1u
+.ends bias

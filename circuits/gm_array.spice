@@ -1,0 +1,70 @@
+* grovemix transconductor array
+
+* unit cell
+.subckt gm_cell GN GP EN OUT VCN VCP VDD VSS
+
+* nMOS stack
+* Eight 5 um fingers at 0.5 mA, so that the bias replica is one finger. Width is capped by the 3 pF RF load of 28 cells.
+XMN1 SN GN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
+* As wide as the input device, so that little signal current is lost in the input device's output conductance.
+XMN2 OUT CN SN VSS sg13_lv_nmos w=40u l=0.13u ng=8
+
+* pMOS stack
+* Narrower than the nMOS, because it mainly balances the nMOS current and its gate loads the RF node.
+XMP1 SP GP VDD VDD sg13_lv_pmos w=28u l=0.13u ng=8
+* Wide for a low source-gate drop, so that the output can reach 0.78 V at slow_cold.
+XMP2 OUT CP SP VDD sg13_lv_pmos w=64u l=0.13u ng=8
+
+* enable buffers
+XMI1 ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMI2 ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* drive nMOS cascode gate between VCN and VSS
+* Body tied to VCN so that VCN alone sets the on level.
+XMDN1 CN ENB VCN VCN sg13_lv_pmos w=4u l=0.13u
+XMDN2 CN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* drive pMOS cascode gate between VCP and VDD
+XMDP1 CP EN VCP VSS sg13_lv_nmos w=2u l=0.13u
+XMDP2 CP EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+.ends gm_cell
+
+* array: two LNTAs, each a P half and an N half of 5 + 2 cells
+.subckt gm_array GN GP EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 OUT_IP OUT_IN OUT_QP OUT_QN VCN VCP VDD VSS
+
+* LNTA-I, P half
+XIPA1 GN GP EN0 OUT_IP VCN VCP VDD VSS gm_cell
+XIPA2 GN GP EN0 OUT_IP VCN VCP VDD VSS gm_cell
+XIPA3 GN GP EN0 OUT_IP VCN VCP VDD VSS gm_cell
+XIPA4 GN GP EN0 OUT_IP VCN VCP VDD VSS gm_cell
+XIPA5 GN GP EN0 OUT_IP VCN VCP VDD VSS gm_cell
+XIPB1 GN GP EN1 OUT_IP VCN VCP VDD VSS gm_cell
+XIPB2 GN GP EN1 OUT_IP VCN VCP VDD VSS gm_cell
+
+* LNTA-I, N half
+XINA1 GN GP EN2 OUT_IN VCN VCP VDD VSS gm_cell
+XINA2 GN GP EN2 OUT_IN VCN VCP VDD VSS gm_cell
+XINA3 GN GP EN2 OUT_IN VCN VCP VDD VSS gm_cell
+XINA4 GN GP EN2 OUT_IN VCN VCP VDD VSS gm_cell
+XINA5 GN GP EN2 OUT_IN VCN VCP VDD VSS gm_cell
+XINB1 GN GP EN3 OUT_IN VCN VCP VDD VSS gm_cell
+XINB2 GN GP EN3 OUT_IN VCN VCP VDD VSS gm_cell
+
+* LNTA-Q, P half
+XQPA1 GN GP EN4 OUT_QP VCN VCP VDD VSS gm_cell
+XQPA2 GN GP EN4 OUT_QP VCN VCP VDD VSS gm_cell
+XQPA3 GN GP EN4 OUT_QP VCN VCP VDD VSS gm_cell
+XQPA4 GN GP EN4 OUT_QP VCN VCP VDD VSS gm_cell
+XQPA5 GN GP EN4 OUT_QP VCN VCP VDD VSS gm_cell
+XQPB1 GN GP EN5 OUT_QP VCN VCP VDD VSS gm_cell
+XQPB2 GN GP EN5 OUT_QP VCN VCP VDD VSS gm_cell
+
+* LNTA-Q, N half
+XQNA1 GN GP EN6 OUT_QN VCN VCP VDD VSS gm_cell
+XQNA2 GN GP EN6 OUT_QN VCN VCP VDD VSS gm_cell
+XQNA3 GN GP EN6 OUT_QN VCN VCP VDD VSS gm_cell
+XQNA4 GN GP EN6 OUT_QN VCN VCP VDD VSS gm_cell
+XQNA5 GN GP EN6 OUT_QN VCN VCP VDD VSS gm_cell
+XQNB1 GN GP EN7 OUT_QN VCN VCP VDD VSS gm_cell
+XQNB2 GN GP EN7 OUT_QN VCN VCP VDD VSS gm_cell
+.ends gm_array

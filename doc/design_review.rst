@@ -1,0 +1,148 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, by reviewers who saw only the
+specification and the plan. They worked concrete cases through the plan and reported each fault
+with the case that shows it. The plan was fixed for each fault, and the table below records the
+fault, its severity, the fix, and the run or test that covers it. A second reading of the plan
+added three cases (R1 to R3), which were taken up together with the first transistor-level cut.
+
+Where a covering run names a part that is not built yet, the fault is also listed in
+``signoff/pending`` until that part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - Fed from a plain 50 µA mirror, VCN sags and VCP rises under the cascode-gate charge that
+       every cell turn-on moves (about 0.1 mA and 0.3 mA on average), so the cascodes stay off and
+       every gain row fails at typical.
+     - VCN and VCP are source-follower rails able to source 0.3 mA and sink 0.8 mA, with 20 pF and
+       40 pF of MIM at the array.
+     - ``bias_rails`` bench (rail ripple while the enables play the sine sequence); gain and
+       function rows.
+   * - 2
+     - high
+     - From a supply ramp, C_cn charges to VBN through the gate-bias resistor and VMID must charge
+       four C_AC, which takes longer than a 100 ns bench, so figures would be taken on a moving
+       bias.
+     - Whole-branch benches start from a converged operating point with the TIA outputs set by
+       ``.nodeset``, and print a settling check (``settle_mv``) before their window. VMID is
+       buffered. A start-up run from a supply ramp is a recorded make target.
+     - ``settle_mv`` of the gain, concurrent and folding benches; ``make startup``.
+   * - 3
+     - high
+     - Seventeen long runs with the sequencer as kit cells in every deck, plus a reltol check,
+       exceed the CI time aim.
+     - Runs start from the operating point and last 150 ns. The sequencer runs as its RTL in
+       d_cosim behind kit buffer cells. Its kit-cell netlist runs only in the gain bench, for
+       power. The reltol check is a recorded make target.
+     - CPU time of the longest run and CI wall time, recorded in the README.
+   * - 4
+     - high
+     - The power table missed about 4 mW (TIA current for phase margin, LO edges, bias and
+       enable buffers) and came out at 23 to 24 mW.
+     - C_BB of at most 5 pF, TIAs booked at 1.5 mA, lo_gen at 6 mW, total 20.8 mW. The mixer
+       switch width is the lever.
+     - ``power`` row (gain bench, with the kit-cell sequencer).
+   * - 5
+     - medium
+     - An array bench at the peak codes only enables the P halves, so an I/Q imbalance confined to
+       the N halves passes unseen.
+     - The array bench runs all eight frozen codes for both LNTAs and takes the DFT fundamental
+       of each LNTA's complex gains.
+     - ``array_iq_balance`` (drawn array, later part).
+   * - 6
+     - medium
+     - No overlap and a small gap at the switch threshold cannot both hold at slow_cold and
+       fast_hot, because the threshold moves from about 86% to about 50% of the swing.
+     - No overlap at fast_hot, a gap below 50 ps at slow_cold, and the four threshold crossings
+       within 2 ps of each other at both corners.
+     - ``lo_phases`` bench at both extreme corners.
+   * - 7
+     - medium
+     - A conversion gain taken as the ratio of the complex output bin to the RF bin reads 6 dB
+       high.
+     - CG is the real combined output's amplitude over the RF node's amplitude,
+       abs(Z(f_bb)) / (2·abs(V_RF(f_RF))).
+     - ``tests/test_measure.py`` (known gains, so a factor of 2 fails); cg rows.
+   * - 8
+     - medium
+     - Comparing 560 MHz at 10 MHz with 870 MHz at 20 MHz at one output mixes in the TIA and
+       RF-node slopes (about 1.5 dB).
+     - Each carrier's own output over its leak into the other output, both bins of the leak
+       added in power, at the same baseband frequency. sbr_db is the worse carrier.
+     - ``tests/test_measure.py`` (leaks in either bin, worse carrier in both orders); sbr rows.
+   * - 9
+     - medium
+     - 28 cells with 4 to 6 pF of gate and gate-bias resistors of 0.4 to 1.2 kΩ load the
+       25 Ω RF node, costing noise figure at 850 MHz and flatness.
+     - RF load at most 3 pF, the nMOS carrying most of the g_m, gate-bias resistors of at least
+       5 kΩ (10 kΩ in the top).
+     - ``array_dc`` bench (``cin_pf``); cg_flatness row; noise figure from the model (later part).
+   * - 10
+     - medium
+     - At a frozen peak code, an nMOS/pMOS current mismatch δ flows through R_DC, and DIBL in a
+       plain mirror moves δ by about 7% across the supply, past the output window.
+     - The references replicate the cell's cascoded stack, the cell currents must agree within
+       3%, and VMID is buffered.
+     - ``array_dc`` bench (``imbalance_pct`` and output levels at slow_cold and fast_hot).
+   * - 11
+     - medium
+     - A planted layout fault that moves a cell into the other LNTA's slot keeps connectivity and
+       gives about 50 dB, above the 40 dB limit, so nothing turns from pass to fail.
+     - The planted layout fault wires one I_P_A cell to the Q_P_A enable line instead.
+     - Faults check of the drawn array (later part).
+   * - 12
+     - medium
+     - A freeze multiplexer after the decode and the test_code input path fail 1.2 GHz at the
+       slow library with a 5% derate.
+     - The synchronized test_freeze loads the Johnson counter, so the multiplexer sits only in
+       the counter's next state. One two-input gate per decode. test_code is a false path.
+     - ``logic_slack_slow`` (sequencer flow, later part).
+   * - 13
+     - medium
+     - The phase allocation added 3 ps at 700 MHz and 10 ps at 150 MHz wrongly; at 3σ it gives
+       31.5 dB, not 32.6 dB.
+     - LO quadrature σ tightened to 2.3 ps, which keeps θ = 2.4° and 32.6 dB.
+     - ``sbr_mismatch`` row (eight fixed-seed samples).
+   * - 14
+     - high
+     - C_AC and C_BB block DC, so a TIA with its inputs and outputs at VDD has its input pair off
+       and stays there.
+     - The CMFB acts on a pull-down branch at each output. Whole-branch runs set the TIA outputs
+       by ``.nodeset``.
+     - ``tia_startup`` row (from outputs at VDD and from a supply ramp, every corner).
+   * - R1
+     - high
+     - The placed and routed sequencer can delay some enables against others. A 67 ps delay of
+       the four Q enables is 3.6° at 150 MHz and limits sideband rejection to 30 dB, while the
+       whole-branch runs (RTL behind eight like buffers) and the flow's slack rows all pass.
+     - The flow script must fail when the routed clock-to-enable delays, with their loads, spread
+       by more than 10 ps at either library, and the whole-branch runs must apply the routed
+       delays to the eight enables.
+     - Sequencer flow (later part); listed in ``signoff/pending``.
+   * - R2
+     - high
+     - Only the array bench sees the extracted array, alone and at frozen codes. The
+       whole-branch figures are taken with an array that has no wiring, so a 1 pF wire load on
+       every LNTA output (227 Ω at 700 MHz) would cut the gain unseen.
+     - Once gm_array is drawn, the gain, concurrent and folding benches run with its extracted
+       netlist at every corner and in the mismatch samples, with the CPU budget recomputed.
+     - Drawn array (later part); listed in ``signoff/pending``.
+   * - R3
+     - high
+     - The counter loaded test_code on every clock of the synchronized freeze. A test_code change
+       in the two clocks after test_freeze falls could be captured as a mix of two codes, an
+       illegal Johnson state that cycles until reset.
+     - test_code is loaded in the first clock of the synchronized freeze only, and the count is
+       then held. Leaving freeze no longer samples test_code.
+     - ``freeze_exit`` row (Icarus testbench that moves test_code bit by bit while the
+       synchronizer still holds freeze; it reports 24 errors with the earlier load rule).
