@@ -1,6 +1,7 @@
 # grovemix build, tests and recorded runs
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -46,14 +47,14 @@ branch: all
 # start-up of the whole branch from a supply ramp, recorded in doc/results
 startup: all
 	@mkdir -p doc/results
-	$(SIGNOFF) sim signoff/grovemix.toml startup --corner typical | tee build/startup.txt
-	$(PYTHON) -m grovemix.record startup build/startup.txt doc/results/startup.md
+	$(SIGNOFF) sim signoff/grovemix.toml startup --corner typical
+	$(PYTHON) -m grovemix.record startup doc/results/startup.md
 
 # sbr_db at reltol 1e-4 and 1e-5, recorded in doc/results
 reltol: all
 	@mkdir -p doc/results
-	$(SIGNOFF) sim -j 2 signoff/grovemix.toml concurrent concurrent_tight --corner typical | tee build/reltol.txt
-	$(PYTHON) -m grovemix.record reltol build/reltol.txt doc/results/reltol.md
+	$(SIGNOFF) sim -j 2 signoff/grovemix.toml concurrent concurrent_tight --corner typical --samples 0
+	$(PYTHON) -m grovemix.record reltol doc/results/reltol.md
 
 clean:
 	rm -rf build

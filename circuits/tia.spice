@@ -66,10 +66,11 @@ XCMN OUT_N CMC cap_cmim w=11.5u l=11.5u
 XCMP OUT_P CMC cap_cmim w=11.5u l=11.5u
 .ends tia_cmfb
 
-* feedback of one side, R_F 700 ohm and C_F 5 pF for a 45 MHz pole
+* feedback of one side, R_F 1.2 kohm and C_F 2.9 pF for a 45 MHz pole
+* R_F is above the plan's 700 ohm to win back the gain of an array that gives 67 mS, not 80 mS.
 .subckt tia_feedback OUT IN VSS
-XRF OUT IN VSS rsil w=1u l=100u
-XCF OUT IN cap_cmim w=58u l=58u
+XRF OUT IN VSS rsil w=1u l=173u
+XCF OUT IN cap_cmim w=44u l=44u
 .ends tia_feedback
 
 * OUT_P is the inverting output for IN_P
