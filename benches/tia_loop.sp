@@ -97,8 +97,11 @@ meas ac cm_ph_ugf find tcph at=cm_ugf_hz
 meas ac lg_10mhz_db find tdb at=10e6
 meas ac dc_loop_db find tdb at=1e3
 meas ac cm_dc_loop_db find tcdb at=1e3
-let pm_deg = 180 + ph_ugf
-let cm_pm_deg = 180 + cm_ph_ugf
+* The unwrapped phase can pass +180 on its way to the crossing, so fold it into -180..180 first.
+let ph_wrapped = ph_ugf - 360*floor((ph_ugf + 180)/360)
+let cm_ph_wrapped = cm_ph_ugf - 360*floor((cm_ph_ugf + 180)/360)
+let pm_deg = 180 - abs(ph_wrapped)
+let cm_pm_deg = 180 - abs(cm_ph_wrapped)
 let ugf_mhz = ugf_hz/1e6
 let cm_ugf_mhz = cm_ugf_hz/1e6
 print pm_deg cm_pm_deg ugf_mhz cm_ugf_mhz lg_10mhz_db dc_loop_db cm_dc_loop_db

@@ -24,10 +24,12 @@ Where a covering run names a part that is not built yet, the fault is also liste
      - Fed from a plain 50 µA mirror, VCN sags and VCP rises under the cascode-gate charge that
        every cell turn-on moves (about 0.1 mA and 0.3 mA on average), so the cascodes stay off and
        every gain row fails at typical.
-     - VCN and VCP are source-follower rails able to source 0.3 mA and sink 0.8 mA, with 20 pF and
-       40 pF of MIM at the array.
+     - VCN and VCP are low-impedance rails able to source 0.3 mA and sink 0.8 mA, with 20 pF and
+       40 pF of MIM at the array. Followers had no headroom at slow_cold, so each rail is a shunt
+       stack of the cell's own cascode device fed 375 µA (VCN) or drained by 875 µA (VCP).
      - ``bias_rails`` bench (rail ripple while the enables play the sine sequence); gain and
-       function rows.
+       function rows. The ripple is still 18 to 62 mV against the 10 mV aim, which is listed in
+       ``signoff/pending``.
    * - 2
      - high
      - From a supply ramp, C_cn charges to VBN through the gate-bias resistor and VMID must charge

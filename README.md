@@ -1,0 +1,137 @@
+# grovemix
+
+grovemix is the noise-cancelling auxiliary branch of a handset receiver on IHP SG13G2 that takes two
+inter-band carriers at F_LO ± F_IF (550 MHz and 850 MHz, with F_LO = 700 MHz and F_IF = 150 MHz) at
+once. Two modulated LNTAs, I and Q, turn the RF node into current and perform the first conversion:
+the number of active unit transconductor cells follows an eight-phase quantized sine at F_IF, with Q
+two codes after I. Two four-phase 25% passive mixers at F_LO perform the second conversion, and four
+fully differential TIAs deliver the baseband outputs BB_II, BB_IQ, BB_QI and BB_QQ. A digital back
+end combines them into each carrier's I and Q:
+
+    z1 = (BB_II + BB_QQ) + j(BB_IQ − BB_QI)    550 MHz carrier
+    z2 = (BB_II − BB_QQ) + j(BB_IQ + BB_QI)    850 MHz carrier
+
+The circuits are hand-written SPICE on the PDK's sg13_lv MOS devices, rsil resistors and cap_cmim
+capacitors. The sine sequencer is SystemVerilog. The theory is that of the article "Double-Conversion,
+Noise-Cancelling Receivers Using Modulated LNTAs and Double-Layer Passive Mixers for Concurrent Signal
+Reception With Tuned RF Interface" (G. Han and P. R. Kinget, IEEE Transactions on Circuits and
+Systems I, 2021), Section III.
+
+## Block diagram
+
+```
+                      +------------------ gm_array (28 cells) ------------------+
+  RF --+-- C_cn -- GN |  LNTA-I  P half 5+2 cells   N half 5+2 cells            |-- OUT_IP/IN -- C_AC --> mixer I --> tia II, tia IQ
+ 50 Ω  |              |  LNTA-Q  P half 5+2 cells   N half 5+2 cells            |-- OUT_QP/QN -- C_AC --> mixer Q --> tia QI, tia QQ
+ term  +-- C_cp -- GP |  EN[7:0]: one line a group, registered in the sequencer |   R_DC to VMID on every LNTA output
+                      +---------------------------^-----------------------------+
+  CLK 1.2 GHz --> sequencer (SystemVerilog) ------+        CKP/CKN 1.4 GHz --> lo_gen --> LO0 LO90 LO180 LO270
+  IREF 50 µA  --> bias --> VBN VBP (cascode replicas), VCN VCP (rails), VMID, VCM, four TIA bias sinks
+```
+
+| Block | File | Ports |
+|---|---|---|
+| grovemix (top) | circuits/grovemix.spice | RF CKP CKN IREF EN0..EN7 BB_II_P/N BB_IQ_P/N BB_QI_P/N BB_QQ_P/N VDD VSS |
+| bias | circuits/bias.spice | IREF VBN VBP VCN VCP VMID VCM IBT0..IBT3 VDD VSS |
+| gm_array, with gm_cell | circuits/gm_array.spice | GN GP EN0..EN7 OUT_IP OUT_IN OUT_QP OUT_QN VCN VCP VDD VSS |
+| mixer (two) | circuits/mixer.spice | IN_P IN_N LO0 LO90 LO180 LO270 BBI_P BBI_N BBQ_P BBQ_N VSS |
+| lo_gen | circuits/lo_gen.spice | CKP CKN LO0 LO90 LO180 LO270 VDD VSS |
+| tia (four) | circuits/tia.spice | IN_P IN_N OUT_P OUT_N VCM IBIAS VDD VSS |
+| sequencer | rtl/sequencer.sv | clk rst_n test_freeze test_code[2:0] en[7:0] |
+
+The enables are EN0 = I_P_A, EN1 = I_P_B, EN2 = I_N_A, EN3 = I_N_B, EN4 = Q_P_A, EN5 = Q_P_B,
+EN6 = Q_N_A and EN7 = Q_N_B, where group A is five cells and group B two cells of a half.
+
+## Results
+
+Every figure below comes from the schematic netlists (no layout is drawn yet), from one run of
+`signoff run signoff/grovemix.toml` on the first transistor-level cut. The mismatch column holds the
+worst of eight fixed-seed samples at the typical corner.
+
+| Row | Limit | typical | slow_cold | fast_hot | mismatch | Bench |
+|---|---|---|---|---|---|---|
+| Conversion gain, 550 MHz carrier | ≥ 20 dB | 26.1 | 20.6 | 29.2 | | gain |
+| Conversion gain, 850 MHz carrier | ≥ 20 dB | 26.2 | 20.7 | 29.3 | | gain |
+| Gain flatness between the carriers | ≤ 2 dB | 0.09 | 0.11 | 0.14 | | gain |
+| Sideband rejection, worse carrier | ≥ 30 dB | 48.3 | 38.0 | 47.1 | 32.5 | concurrent |
+| Folding of a 650 MHz tone | ≥ 16 dB | 36.4 | 17.8 | 26.7 | | folding |
+| Power with both clocks running | ≤ 23 mW | 17.8 | | | | gain |
+| Carrier over other in-band tones | ≥ 20 dB | 49.9 | 38.7 | 46.9 | | concurrent |
+| TIA differential phase margin | ≥ 55° | 71.8 | 65.9 | 76.2 | | tia_loop |
+| TIA common-mode phase margin | ≥ 45° | 54.5 | 56.9 | 52.2 | | tia_loop |
+| TIA start-up, later of two starts | ≤ 50 ns | 34.3 | 40.2 | 34.0 | | tia_start |
+| Sequencer codes out of order after freeze | 0 | 0 | | | | freeze_exit |
+| Noise figure (model) | ≤ 8.5 dB | not built | | | | model |
+| Model less transistors, conversion gain | ≤ 1 dB | not built | | | | gain |
+| Sequencer testbench, reset, routing and slack | 0, 0, 0, ≥ 0 ns | not built | | | | sequencer, flow |
+
+The stretch rows are printed and gate nothing: the sideband rejection misses 39 dB at slow_cold and in
+four of the eight samples. The power of 17.8 mW is 17.2 mW of the branch and 0.6 mW of the sequencer,
+taken from a short run of its netlist on the PDK's standard cells at the same corner and clock. The
+folding rejection at typical is well above the 19.1 dB of an ideal eight-step staircase. A one-cell
+transient shows the cell turning on in about 300 ps and off in about 100 ps, and a hand calculation
+shows that windows narrowed by about 200 ps cancel most of the ninth harmonic. That cause is not yet
+confirmed by a separate run, and the margin over the limit falls to 1.8 dB at slow_cold.
+
+## Running it
+
+You need the tools of this machine: ngspice 45 with the PDK's OSDI models, Icarus Verilog, Yosys with
+read_slang, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The project
+writes no check of its own for what `signoff` judges. Only a run of `signoff run` whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the open list in
+`signoff/pending`.
+
+On a fresh machine, one command installs what is missing, builds the sequencer views and runs the whole
+branch at the typical corner, printing the results table:
+
+    scripts/branch
+
+and one command does the same set-up and runs the tests, first the unit tests of the measurement code,
+then `signoff run` on every configuration in `signoff/`:
+
+    .ci/run
+
+While you design, run one bench at one corner, for example
+`signoff sim signoff/grovemix.toml concurrent --corner typical --samples 0`.
+
+| Make target | What it does |
+|---|---|
+| `make` | compiles the sequencer for d_cosim and synthesizes it onto the kit's cells for the power run |
+| `make test` | unit tests, then `signoff run` on each configuration |
+| `make branch` | gain, concurrent and folding benches at typical, with the results table |
+| `make startup` | whole branch from a supply ramp, recorded in doc/results/startup.md |
+| `make reltol` | concurrent bench at a tenfold tighter reltol, recorded in doc/results/reltol.md |
+| `make freeze-exit` | sequencer testbench that leaves freeze while test_code moves |
+
+## Benches
+
+The whole-branch benches drive the RF node from a 50 Ω source into the 50 Ω termination with two tones
+of −40 dBm available each, feed the 1.4 GHz differential clock and the 1.2 GHz sequencer clock through
+50 Ω with 30 ps edges, take IREF from a current source with 1 MΩ in parallel, and load every output
+with 100 fF. The sequencer runs as its RTL in ngspice's d_cosim (Icarus), and its eight outputs reach
+the array through kit buffer cells (sg13g2_buf_4). Each run starts from a converged operating point
+with the TIA outputs set by `.nodeset` and the divider state by `.ic`, settles for 50 ns, and then
+measures over a 100 ns window that holds whole cycles of every tone and clock. It prints `settle_mv`,
+the largest drift across the window of a TIA output common mode, an LNTA output or a bias rail.
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| gain (command) | 560 and 860 MHz, and a short run of the kit-cell sequencer for its power | cg_low_db, cg_high_db, cg_flatness_db, power_mw |
+| concurrent | 560 and 870 MHz | sbr_db, sir_db |
+| folding | 560 and 660 MHz | fold_650_db |
+| tia_loop | one TIA with its input network and loads, loop broken by double injection | pm_deg, cm_pm_deg |
+| tia_start | one TIA from outputs at VDD and from a 10 ns supply ramp | settle_ns |
+| freeze_exit (command) | Icarus testbench of the sequencer | freeze_exit_errors |
+| lo_phases, array_dc, bias_rails | block benches, held to no row | LO edges and gaps, array levels and G_m, rail ripple |
+
+The measurement code is in `grovemix/measure.py`. A conversion gain is the amplitude of the real
+combined output at the offset over the RF node's amplitude at the tone. The sideband rejection of a
+carrier is its own output over its leak into the other carrier's output, both bins of the leak added
+in power, at the same baseband frequency, and `sbr_db` is the worse carrier. `sir_db` is the worse
+output's carrier over the largest other bin within ±25 MHz, DC excluded.
+
+## Open items
+
+Everything that is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
+prints. The design review of the architecture and the project's own cases are in
+`doc/design_review.rst`, and design failures met along the way are in `doc/failures/`.
