@@ -50,7 +50,7 @@ startup: all
 	$(SIGNOFF) sim signoff/grovemix.toml startup --corner typical
 	$(PYTHON) -m grovemix.record startup doc/results/startup.md
 
-# sbr_db at reltol 1e-4 and 1e-5, recorded in doc/results
+# sbr_db at the configured reltol and a tenfold tighter one, recorded in doc/results
 reltol: all
 	@mkdir -p doc/results
 	$(SIGNOFF) sim -j 2 signoff/grovemix.toml concurrent concurrent_tight --corner typical --samples 0

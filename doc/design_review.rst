@@ -38,7 +38,9 @@ Where a covering run names a part that is not built yet, the fault is also liste
      - Whole-branch benches start from a converged operating point with the TIA outputs set by
        ``.nodeset``, and print a settling check (``settle_mv``) before their window. VMID is
        buffered. A start-up run from a supply ramp is a recorded make target.
-     - ``settle_mv`` of the gain, concurrent and folding benches; ``make startup``.
+     - ``settle_mv`` of the gain, concurrent and folding benches; ``make startup``, which shows
+       VMID and the LNTA outputs still moving after 1 µs, so the VMID buffer is listed in
+       ``signoff/pending``.
    * - 3
      - high
      - Seventeen long runs with the sequencer as kit cells in every deck, plus a reltol check,

@@ -79,22 +79,29 @@ STARTUP_NODES = ("vbn", "vbp", "gn", "gp", "vcn", "vcp", "vmid", "vcm", "out_ip"
 STARTUP_TOLERANCE = 1e-3
 
 
-def startup_figures(table, step=20e-12):
+def startup_figures(table, step=20e-12, tail=100e-9):
     """Time for each bias node, and each TIA output common mode, to come within 1 mV of its final value.
 
     Each node is first averaged over a trailing 20 ns, which holds whole IF, LO and clock periods, so that the
-    switching ripple of the running branch does not count as unsettled.
+    switching ripple of the running branch does not count as unsettled. The final value is the last average,
+    so each node also reports how far it still moved over the run's last 100 ns; a node that moved more than
+    the tolerance there has not settled within the run, whatever its settling time reads.
     """
     time = waves.column(table, "time")
     nodes = {name: waves.column(table, f"v(xdut.{name})") for name in STARTUP_NODES}
     nodes |= {f"cm_{name.lower()}": (waves.column(table, f"v(bb_{name.lower()}_p)") + waves.column(table, f"v(bb_{name.lower()}_n)")) / 2
               for name in OUTPUTS}
-    span = int(round(SETTLE_SPAN / step))
+    span, back = int(round(SETTLE_SPAN / step)), int(round(tail / step))
     grid = np.arange(time[0], time[-1] + step / 2, step)
-    found = {}
+    found, unsettled = {}, 0
     for name, value in nodes.items():
         samples = np.interp(grid, time, value)
         average = np.convolve(samples, np.ones(span) / span, mode="valid")
+        if len(average) <= back:
+            raise MeasureError("the start-up run is too short to judge its settling")
         found[f"{name}_settle_ns"] = 1e9 * measure.settle_time(grid[span - 1:], average, average[-1], STARTUP_TOLERANCE)
-    found["bias_settle_ns"] = max(found.values())
+        found[f"{name}_end_drift_mv"] = 1e3 * (average[-1] - average[-1 - back])
+        unsettled += abs(found[f"{name}_end_drift_mv"]) > 1e3 * STARTUP_TOLERANCE
+    found["bias_settle_ns"] = max(value for name, value in found.items() if name.endswith("_settle_ns"))
+    found["unsettled_nodes"] = unsettled
     return found

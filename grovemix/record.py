@@ -20,14 +20,22 @@ def figures(path):
 
 def startup(target):
     found = figures(RUNS / "grovemix.sim.startup/spec/startup/typical/post.log")
+    nodes = [name.removesuffix("_settle_ns") for name in found if name.endswith("_settle_ns") and name != "bias_settle_ns"]
     lines = ["# Start-up from a supply ramp", "",
              "The whole branch was started at the typical corner with no `.nodeset` and no `.ic`, from a supply and",
-             "reference current that ramp from zero in 10 ns, and the sequencer released from reset at 12 ns.",
-             "Each time below is when the node, averaged over a trailing 20 ns, last left a 1 mV band about its",
-             "final value. The run is `make startup` (bench startup, schematic netlists).", "",
-             "| Node | Settled after (ns) |", "|---|---|"]
-    lines += [f"| {name.removesuffix('_settle_ns')} | {value:.1f} |" for name, value in found.items() if name != "bias_settle_ns"]
-    lines += ["", f"Every bias node and TIA output common mode has settled after {found['bias_settle_ns']:.0f} ns."]
+             "reference current that ramp from zero in 10 ns, and the sequencer released from reset at 12 ns. Each",
+             "node is averaged over a trailing 20 ns. Its settling time is when it last left a 1 mV band about its",
+             "value at the end of the run, and its end drift is how far it moved over the run's last 100 ns. The run",
+             "is `make startup` (bench startup, schematic netlists).", "",
+             "| Node | Settled after (ns) | End drift (mV per 100 ns) |", "|---|---|---|"]
+    lines += [f"| {node} | {found[node + '_settle_ns']:.1f} | {found[node + '_end_drift_mv']:+.1f} |" for node in nodes]
+    still = [node for node in nodes if abs(found[node + "_end_drift_mv"]) > 1.0]
+    end = max(found[node + "_settle_ns"] for node in nodes)
+    if still:
+        lines += ["", f"The branch has not settled within the {end:.0f} ns run: {', '.join(still)} still moved by more",
+                  "than 1 mV over the run's last 100 ns, so their settling times only mark the end of the run."]
+    else:
+        lines += ["", f"Every bias node and TIA output common mode has settled after {end:.0f} ns."]
     return lines
 
 
@@ -37,11 +45,11 @@ def reltol(target):
     change = tight["sbr_db"] - loose["sbr_db"]
     verdict = "meets" if abs(change) < RELTOL_LIMIT_DB else "misses"
     return ["# Time-step accuracy of the sideband rejection", "",
-            "The concurrent bench was run at the typical corner at the configured reltol of 1e-4 and again at",
-            "1e-5 (bench concurrent_tight). The run is `make reltol` (schematic netlists).", "",
+            "The concurrent bench was run at the typical corner at the configured reltol of 1e-3 and again at",
+            "1e-4 (bench concurrent_tight). The run is `make reltol` (schematic netlists).", "",
             "| reltol | sbr_db | sir_db |", "|---|---|---|",
-            f"| 1e-4 | {loose['sbr_db']:.2f} | {loose['sir_db']:.2f} |",
-            f"| 1e-5 | {tight['sbr_db']:.2f} | {tight['sir_db']:.2f} |", "",
+            f"| 1e-3 | {loose['sbr_db']:.2f} | {loose['sir_db']:.2f} |",
+            f"| 1e-4 | {tight['sbr_db']:.2f} | {tight['sir_db']:.2f} |", "",
             f"The tighter tolerance moves sbr_db by {change:+.2f} dB, which {verdict} the bound of {RELTOL_LIMIT_DB:g} dB."]
 
 
