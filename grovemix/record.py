@@ -45,11 +45,11 @@ def reltol(target):
     change = tight["sbr_db"] - loose["sbr_db"]
     verdict = "meets" if abs(change) < RELTOL_LIMIT_DB else "misses"
     return ["# Time-step accuracy of the sideband rejection", "",
-            "The concurrent bench was run at the typical corner at the configured reltol of 1e-3 and again at",
-            "1e-4 (bench concurrent_tight). The run is `make reltol` (schematic netlists).", "",
+            "The concurrent bench was run at the typical corner at the configured reltol of 3e-4 and again at",
+            "3e-5 (bench concurrent_tight). The run is `make reltol` (schematic netlists).", "",
             "| reltol | sbr_db | sir_db |", "|---|---|---|",
-            f"| 1e-3 | {loose['sbr_db']:.2f} | {loose['sir_db']:.2f} |",
-            f"| 1e-4 | {tight['sbr_db']:.2f} | {tight['sir_db']:.2f} |", "",
+            f"| 3e-4 | {loose['sbr_db']:.2f} | {loose['sir_db']:.2f} |",
+            f"| 3e-5 | {tight['sbr_db']:.2f} | {tight['sir_db']:.2f} |", "",
             f"The tighter tolerance moves sbr_db by {change:+.2f} dB, which {verdict} the bound of {RELTOL_LIMIT_DB:g} dB."]
 
 
