@@ -44,22 +44,22 @@ EN6 = Q_N_A and EN7 = Q_N_B, where group A is five cells and group B two cells o
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), from one run of
-`signoff run signoff/grovemix.toml` on the first transistor-level cut. The mismatch column holds the
+Every figure below comes from the schematic netlists (no layout is drawn yet), from the run of
+`signoff run signoff/grovemix.toml` that `.ci/run` made on a clean clone of this version. The mismatch column holds the
 worst of eight fixed-seed samples at the typical corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Bench |
 |---|---|---|---|---|---|---|
 | Conversion gain, 550 MHz carrier | ≥ 20 dB | 26.1 | 20.6 | 29.2 | | gain |
 | Conversion gain, 850 MHz carrier | ≥ 20 dB | 26.2 | 20.7 | 29.3 | | gain |
-| Gain flatness between the carriers | ≤ 2 dB | 0.09 | 0.11 | 0.14 | | gain |
-| Sideband rejection, worse carrier | ≥ 30 dB | 48.3 | 38.0 | 47.1 | 32.5 | concurrent |
-| Folding of a 650 MHz tone | ≥ 16 dB | 36.4 | 17.8 | 26.7 | | folding |
+| Gain flatness between the carriers | ≤ 2 dB | 0.07 | 0.12 | 0.15 | | gain |
+| Sideband rejection, worse carrier | ≥ 30 dB | 48.7 | 37.8 | 48.6 | 33.0 | concurrent |
+| Folding of a 650 MHz tone | ≥ 16 dB | 36.5 | 17.9 | 26.9 | | folding |
 | Power with both clocks running | ≤ 23 mW | 17.8 | | | | gain |
-| Carrier over other in-band tones | ≥ 20 dB | 49.9 | 38.7 | 46.9 | | concurrent |
+| Carrier over other in-band tones | ≥ 20 dB | 51.9 | 39.0 | 48.4 | | concurrent |
 | TIA differential phase margin | ≥ 55° | 71.8 | 65.9 | 76.2 | | tia_loop |
 | TIA common-mode phase margin | ≥ 45° | 54.5 | 56.9 | 52.2 | | tia_loop |
-| TIA start-up, later of two starts | ≤ 50 ns | 34.3 | 40.2 | 34.0 | | tia_start |
+| TIA start-up, later of two starts | ≤ 50 ns | 34.4 | 41.3 | 34.1 | | tia_start |
 | Sequencer codes out of order after freeze | 0 | 0 | | | | freeze_exit |
 | Noise figure (model) | ≤ 8.5 dB | not built | | | | model |
 | Model less transistors, conversion gain | ≤ 1 dB | not built | | | | gain |
@@ -71,7 +71,26 @@ taken from a short run of its netlist on the PDK's standard cells at the same co
 folding rejection at typical is well above the 19.1 dB of an ideal eight-step staircase. A one-cell
 transient shows the cell turning on in about 300 ps and off in about 100 ps, and a hand calculation
 shows that windows narrowed by about 200 ps cancel most of the ninth harmonic. That cause is not yet
-confirmed by a separate run, and the margin over the limit falls to 1.8 dB at slow_cold.
+confirmed by a separate run, and the margin over the limit falls to 1.9 dB at slow_cold. At slow_cold
+the concurrent and folding benches reach their operating point only through ngspice's transient
+fallback; the divider state is held by `.ic` there and `settle_mv` reads 4.7 mV, and the point is an
+open item.
+
+Two longer runs are recorded apart from CI. From a 10 ns supply ramp at typical (`make startup`),
+VMID and the LNTA outputs are still moving by 15 to 24 mV per 100 ns after 1 µs, because VMID's shunt
+is weak; doc/results/startup.md has every node, and the VMID buffer is an open item. The sideband
+rejection at typical moves by less than 1 dB when reltol is made ten times tighter than the configured
+3e-4 (`make reltol`, doc/results/reltol.md).
+
+## Run times
+
+The longest whole-branch run is the gain bench at fast_hot, which took 802 CPU-seconds (13.4
+CPU-minutes, including the 9 ns run of the kit-cell sequencer) at the configured reltol of 3e-4. That
+misses the 6 CPU-minute aim by 7.4 minutes, a factor of 2.2; at reltol 1e-3 it took 528 CPU-seconds,
+but the tighter tolerance is what keeps the reltol check within 1 dB. `.ci/run` on a clean clone
+took 43 minutes of wall time (203 CPU-minutes) on 8 cores, 13 minutes over the 30-minute aim; the
+machine also ran `make reltol` and one timing run during it. The seventeen long runs go in three
+waves of up to eight.
 
 ## Running it
 
