@@ -20,7 +20,7 @@ class MeasureError(ValueError):
 
 
 def window(time, value, start, length):
-    """The samples of one window, resampled on a uniform grid of at least 8 points a period of the fastest tone."""
+    """The waveform as arrays, once it is checked to be finite, rising in time and to hold the window."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value)
     if time.ndim != 1 or time.shape != value.shape[:1] or len(time) < 2:
@@ -77,9 +77,8 @@ def conversion_gain_db(time, rf, z, rf_frequency, baseband_frequency, start, len
     return db(output / (2 * source))
 
 
-def carrier(time, z, frequency, start, length):
-    """Amplitude of a carrier at its own output, which must be above the floor."""
-    signal = abs(bin_of(time, z, frequency, start, length))
+def above_floor(signal, frequency):
+    """A carrier's amplitude at its own output, which must be above the floor."""
     if signal < SIGNAL_FLOOR:
         raise MeasureError(f"the carrier at {frequency / MHZ:g} MHz of its output is {signal:.3g} V: nothing was converted")
     return signal
@@ -92,7 +91,7 @@ def sideband_rejection_db(time, z_low, z_high, start, length, offset_low=OFFSET_
     both bins at ±offset of the other output, added in power.
     """
     def rejection(own, other, offset):
-        signal = carrier(time, own, -offset, start, length)
+        signal = above_floor(abs(bin_of(time, own, -offset, start, length)), -offset)
         leak = math.hypot(abs(bin_of(time, other, -offset, start, length)), abs(bin_of(time, other, offset, start, length)))
         if leak == 0:
             raise MeasureError("no leak at all was found: the outputs are not independent waveforms")
@@ -109,9 +108,7 @@ def signal_to_interference_db(time, z_low, z_high, start, length, offset_low=OFF
 
     def ratio(z, own):
         bins = {frequency: abs(bin_of(time, z, frequency, start, length)) for frequency in frequencies}
-        signal = bins.pop(min(bins, key=lambda frequency: abs(frequency - own)))
-        if signal < SIGNAL_FLOOR:
-            raise MeasureError(f"the carrier at {own / MHZ:g} MHz of its output is {signal:.3g} V: nothing was converted")
+        signal = above_floor(bins.pop(min(bins, key=lambda frequency: abs(frequency - own))), own)
         return db(signal / max(bins.values()))
 
     return min(ratio(z_low, -offset_low), ratio(z_high, -offset_high))
