@@ -8,7 +8,7 @@ LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit signoff branch startup reltol clean freeze-exit
+.PHONY: all test unit signoff branch blocks startup reltol clean freeze-exit
 
 all: build/sequencer.vvp build/sequencer_cells.spice
 
@@ -43,6 +43,10 @@ signoff: all
 branch: all
 	$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml gain concurrent folding --corner typical
 	@cat build/signoff/grovemix.sim.gain+concurrent+folding/spec/table.md
+
+# block benches at the extreme corners
+blocks: all
+	$(SIGNOFF) sim -j 3 signoff/grovemix.toml lo_phases array_dc bias_rails --corner slow_cold,fast_hot
 
 # start-up of the whole branch from a supply ramp, recorded in doc/results
 startup: all

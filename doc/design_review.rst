@@ -69,7 +69,7 @@ Where a covering run names a part that is not built yet, the fault is also liste
        fast_hot, because the threshold moves from about 86% to about 50% of the swing.
      - No overlap at fast_hot, a gap below 50 ps at slow_cold, and the four threshold crossings
        within 2 ps of each other at both corners.
-     - ``lo_phases`` bench at both extreme corners.
+     - ``lo_phases`` bench at both extreme corners (``make blocks``).
    * - 7
      - medium
      - A conversion gain taken as the ratio of the complex output bin to the RF bin reads 6 dB
@@ -97,7 +97,8 @@ Where a covering run names a part that is not built yet, the fault is also liste
        plain mirror moves δ by about 7% across the supply, past the output window.
      - The references replicate the cell's cascoded stack, the cell currents must agree within
        3%, and VMID is buffered.
-     - ``array_dc`` bench (``imbalance_pct`` and output levels at slow_cold and fast_hot).
+     - ``array_dc`` bench (``imbalance_pct`` and output levels at slow_cold and fast_hot,
+       ``make blocks``).
    * - 11
      - medium
      - A planted layout fault that moves a cell into the other LNTA's slot keeps connectivity and

@@ -118,6 +118,7 @@ While you design, run one bench at one corner, for example
 | `make` | compiles the sequencer for d_cosim and synthesizes it onto the kit's cells for the power run |
 | `make test` | unit tests, then `signoff run` on each configuration |
 | `make branch` | gain, concurrent and folding benches at typical, with the results table |
+| `make blocks` | lo_phases, array_dc and bias_rails at slow_cold and fast_hot |
 | `make startup` | whole branch from a supply ramp, recorded in doc/results/startup.md |
 | `make reltol` | concurrent bench at a tenfold tighter reltol, recorded in doc/results/reltol.md |
 | `make freeze-exit` | sequencer testbench that leaves freeze while test_code moves |
