@@ -88,9 +88,9 @@ The longest whole-branch run is the gain bench at fast_hot, which took 802 CPU-s
 CPU-minutes, including the 9 ns run of the kit-cell sequencer) at the configured reltol of 3e-4. That
 misses the 6 CPU-minute aim by 7.4 minutes, a factor of 2.2; at reltol 1e-3 it took 528 CPU-seconds,
 but the tighter tolerance is what keeps the reltol check within 1 dB. `.ci/run` on a clean clone
-took 43 minutes of wall time (203 CPU-minutes) on 8 cores, 13 minutes over the 30-minute aim; the
-machine also ran `make reltol` and one timing run during it. The seventeen long runs go in three
-waves of up to eight.
+took 34 minutes of wall time (208 CPU-minutes) on 8 cores with an empty HOME, 4 minutes over the
+30-minute aim. The seventeen long runs go in three waves of up to eight, and the last wave holds one
+run.
 
 ## Running it
 
