@@ -8,6 +8,15 @@ RUNS = Path("build/signoff")
 RELTOL_LIMIT_DB = 1.0
 
 
+def options(folder):
+    """The .option line of the deck that the run used."""
+    deck = folder / "run.sp"
+    found = re.findall(r"^\.option (.*)$", deck.read_text(), re.M) if deck.is_file() else []
+    if not found:
+        raise SystemExit(f"{deck} is missing or has no .option line")
+    return found[0].replace("seed=1 ", "")
+
+
 def figures(path):
     """{name: value} of the 'name = number' lines of a post script's log."""
     if not path.is_file():
@@ -19,14 +28,15 @@ def figures(path):
 
 
 def startup(target):
-    found = figures(RUNS / "grovemix.sim.startup/spec/startup/typical/post.log")
+    folder = RUNS / "grovemix.sim.startup/spec/startup/typical"
+    found = figures(folder / "post.log")
     nodes = [name.removesuffix("_settle_ns") for name in found if name.endswith("_settle_ns") and name != "bias_settle_ns"]
     lines = ["# Start-up from a supply ramp", "",
              "The whole branch was started at the typical corner with no `.nodeset` and no `.ic`, from a supply and",
              "reference current that ramp from zero in 10 ns, and the sequencer released from reset at 12 ns. Each",
              "node is averaged over a trailing 20 ns. Its settling time is when it last left a 1 mV band about its",
              "value at the end of the run, and its end drift is how far it moved over the run's last 100 ns. The run",
-             "is `make startup` (bench startup, schematic netlists).", "",
+             f"is `make startup` (bench startup, schematic netlists), with the options {options(folder)}.", "",
              "| Node | Settled after (ns) | End drift (mV per 100 ns) |", "|---|---|---|"]
     lines += [f"| {node} | {found[node + '_settle_ns']:.1f} | {found[node + '_end_drift_mv']:+.1f} |" for node in nodes]
     still = [node for node in nodes if abs(found[node + "_end_drift_mv"]) > 1.0]
@@ -58,6 +68,7 @@ def main(argv):
         raise SystemExit("usage: python3 -m grovemix.record startup|reltol OUT.md")
     print(f"recording {argv[1]} in {argv[2]}")
     lines = {"startup": startup, "reltol": reltol}[argv[1]](argv[2])
+    lines += ["", "This file is written by `python3 -m grovemix.record` from the run's own logs."]
     Path(argv[2]).write_text("\n".join(lines) + "\n")
 
 

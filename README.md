@@ -76,8 +76,8 @@ the concurrent and folding benches reach their operating point only through ngsp
 fallback; the divider state is held by `.ic` there and `settle_mv` reads 4.7 mV, and the point is an
 open item.
 
-Two longer runs are recorded apart from CI. From a 10 ns supply ramp at typical (`make startup`),
-VMID and the LNTA outputs are still moving by 15 to 24 mV per 100 ns after 1 µs, because VMID's shunt
+Two longer runs are recorded apart from CI. From a 10 ns supply ramp at typical (`make startup`, run
+at reltol 1e-3), VMID and the LNTA outputs are still moving by 15 to 24 mV per 100 ns after 1 µs, because VMID's shunt
 is weak; doc/results/startup.md has every node, and the VMID buffer is an open item. The sideband
 rejection at typical moves by less than 1 dB when reltol is made ten times tighter than the configured
 3e-4 (`make reltol`, doc/results/reltol.md).

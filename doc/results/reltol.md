@@ -9,3 +9,5 @@ The concurrent bench was run at the typical corner at the configured reltol of 3
 | 3e-5 | 47.96 | 49.95 |
 
 The tighter tolerance moves sbr_db by -0.75 dB, which meets the bound of 1 dB.
+
+This file is written by `python3 -m grovemix.record` from the run's own logs.

@@ -4,7 +4,7 @@ The whole branch was started at the typical corner with no `.nodeset` and no `.i
 reference current that ramp from zero in 10 ns, and the sequencer released from reset at 12 ns. Each
 node is averaged over a trailing 20 ns. Its settling time is when it last left a 1 mV band about its
 value at the end of the run, and its end drift is how far it moved over the run's last 100 ns. The run
-is `make startup` (bench startup, schematic netlists).
+is `make startup` (bench startup, schematic netlists), with the options reltol=1e-3 method=gear xtrtol=7.
 
 | Node | Settled after (ns) | End drift (mV per 100 ns) |
 |---|---|---|
@@ -27,3 +27,5 @@ is `make startup` (bench startup, schematic netlists).
 
 The branch has not settled within the 1000 ns run: gn, vcn, vcp, vmid, out_ip, out_in, out_qp, out_qn still moved by more
 than 1 mV over the run's last 100 ns, so their settling times only mark the end of the run.
+
+This file is written by `python3 -m grovemix.record` from the run's own logs.
