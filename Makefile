@@ -8,7 +8,7 @@ LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit signoff branch blocks startup reltol clean freeze-exit
+.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed clean freeze-exit
 
 all: build/sequencer.vvp build/sequencer_cells.spice
 
@@ -41,8 +41,7 @@ signoff: all
 
 # whole branch at the typical corner, with its results table
 branch: all
-	$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml gain concurrent folding --corner typical
-	@cat build/signoff/grovemix.sim.gain+concurrent+folding/spec/table.md
+	CORES=$(CORES) scripts/typical
 
 # block benches at the extreme corners
 blocks: all
@@ -59,6 +58,18 @@ reltol: all
 	@mkdir -p doc/results
 	$(SIGNOFF) sim -j 2 signoff/grovemix.toml concurrent concurrent_tight --corner typical --samples 0
 	$(PYTHON) -m grovemix.record reltol doc/results/reltol.md
+
+# concurrent figures in a window 50 ns later, recorded in doc/results
+window: all
+	@mkdir -p doc/results
+	$(SIGNOFF) sim -j 2 signoff/grovemix.toml concurrent_late --corner typical,slow_cold --samples 0
+	$(PYTHON) -m grovemix.record window doc/results/window.md
+
+# concurrent bench in the mismatch samples at the extreme corners, recorded in doc/results
+corner-samples: all
+	@mkdir -p doc/results
+	-$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml concurrent --corner slow_cold,fast_hot --samples 8
+	$(PYTHON) -m grovemix.record samples doc/results/corner_samples.md
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ from . import measure, waves
 from .measure import MHZ, MeasureError
 
 START = 50e-9
+LATE_START = 100e-9
 LENGTH = 100e-9
 SETTLE_SPAN = 20e-9
 
@@ -18,6 +19,7 @@ TONES = {
     "gain": (560 * MHZ, 860 * MHZ),
     "concurrent": (560 * MHZ, 870 * MHZ),
     "folding": (560 * MHZ, 660 * MHZ),
+    "concurrent_late": (560 * MHZ, 870 * MHZ),
 }
 
 OUTPUTS = ("II", "IQ", "QI", "QQ")
@@ -27,10 +29,10 @@ SLOW_NODES = ("v(xdut.out_ip)", "v(xdut.out_in)", "v(xdut.out_qp)", "v(xdut.out_
 class Run:
     """The waveforms of one whole-branch run."""
 
-    def __init__(self, table, bench):
+    def __init__(self, table, bench, start=START):
         if bench not in TONES:
             raise MeasureError(f"no tones are known for bench {bench!r}")
-        self.table, self.bench = table, bench
+        self.table, self.bench, self.start = table, bench, start
         self.time = waves.column(table, "time")
         self.rf = waves.column(table, "v(rf)")
         self.outputs = {name: self.differential(name) for name in OUTPUTS}
@@ -43,7 +45,7 @@ class Run:
     def check_tones(self):
         """Each tone of the bench must reach the RF node near its stated level, and no other setting is measured."""
         for tone in TONES[self.bench]:
-            amplitude = 2 * abs(measure.bin_of(self.time, self.rf, tone, START, LENGTH))
+            amplitude = 2 * abs(measure.bin_of(self.time, self.rf, tone, self.start, LENGTH))
             if not 0.5 < amplitude / TONE_AMPLITUDE < 2:
                 raise MeasureError(f"the RF node holds {amplitude * 1e3:.3g} mV at {tone / MHZ:g} MHz, "
                                    f"not about {TONE_AMPLITUDE * 1e3:.3g} mV: the deck's tones differ from bench {self.bench}'s")
@@ -53,26 +55,29 @@ class Run:
         nodes = {f"cm_{name.lower()}": (waves.column(self.table, f"v(bb_{name.lower()}_p)") + waves.column(self.table, f"v(bb_{name.lower()}_n)")) / 2
                  for name in OUTPUTS}
         nodes |= {name: waves.column(self.table, name) for name in SLOW_NODES}
-        return max(abs(measure.drift_mv(self.time, value, START, LENGTH, SETTLE_SPAN)) for value in nodes.values())
+        return max(abs(measure.drift_mv(self.time, value, self.start, LENGTH, SETTLE_SPAN)) for value in nodes.values())
 
     def supply_mw(self, vdd):
-        current = measure.bin_of(self.time, waves.column(self.table, "i(vdd)"), 0.0, START, LENGTH).real
+        current = measure.bin_of(self.time, waves.column(self.table, "i(vdd)"), 0.0, self.start, LENGTH).real
         return -1e3 * current * vdd
 
     def gains_db(self):
         low, high = TONES[self.bench]
-        return (measure.conversion_gain_db(self.time, self.rf, self.z_low, low, -measure.OFFSET_LOW, START, LENGTH),
-                measure.conversion_gain_db(self.time, self.rf, self.z_high, high, -measure.OFFSET_LOW, START, LENGTH))
+        return (measure.conversion_gain_db(self.time, self.rf, self.z_low, low, -measure.OFFSET_LOW, self.start, LENGTH),
+                measure.conversion_gain_db(self.time, self.rf, self.z_high, high, -measure.OFFSET_LOW, self.start, LENGTH))
 
     def sideband_rejection_db(self):
-        return measure.sideband_rejection_db(self.time, self.z_low, self.z_high, START, LENGTH)
+        return measure.sideband_rejection_db(self.time, self.z_low, self.z_high, self.start, LENGTH)
 
     def signal_to_interference_db(self):
-        return measure.signal_to_interference_db(self.time, self.z_low, self.z_high, START, LENGTH)
+        return measure.signal_to_interference_db(self.time, self.z_low, self.z_high, self.start, LENGTH)
+
+    def spur_rejection_db(self):
+        return measure.spur_rejection_db(self.time, self.z_low, self.z_high, self.start, LENGTH)
 
     def folding_rejection_db(self):
         wanted, folded = TONES[self.bench]
-        return measure.folding_rejection_db(self.time, self.rf, self.z_low, wanted, folded, START, LENGTH)
+        return measure.folding_rejection_db(self.time, self.rf, self.z_low, wanted, folded, self.start, LENGTH)
 
 
 STARTUP_NODES = ("vbn", "vbp", "gn", "gp", "vcn", "vcp", "vmid", "vcm", "out_ip", "out_in", "out_qp", "out_qn")

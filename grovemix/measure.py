@@ -10,6 +10,7 @@ MHZ = 1e6
 OFFSET_LOW = 10 * MHZ
 OFFSET_HIGH = 20 * MHZ
 SIR_SPAN = 25 * MHZ
+SPUR_SPAN = 60 * MHZ
 
 # A carrier below this at its own output means the branch did not convert at all
 SIGNAL_FLOOR = 1e-6
@@ -100,18 +101,34 @@ def sideband_rejection_db(time, z_low, z_high, start, length, offset_low=OFFSET_
     return min(rejection(z_low, z_high, offset_low), rejection(z_high, z_low, offset_high))
 
 
-def signal_to_interference_db(time, z_low, z_high, start, length, offset_low=OFFSET_LOW, offset_high=OFFSET_HIGH, span=SIR_SPAN):
-    """The smaller, over both outputs, of the own carrier over the largest other bin within ±span, DC excluded."""
+def carrier_over_other_bins_db(time, z, own, span, excluded, start, length):
+    """The carrier at `own` of output z over the largest other bin within ±span, DC and the `excluded` bins left out."""
     resolution = 1 / length
     count = int(math.floor(span / resolution + 1e-9))
     frequencies = [k * resolution for k in range(-count, count + 1) if k != 0]
+    bins = {frequency: abs(bin_of(time, z, frequency, start, length)) for frequency in frequencies}
+    signal = above_floor(bins.pop(min(bins, key=lambda frequency: abs(frequency - own))), own)
+    for frequency in excluded:
+        bins.pop(min(bins, key=lambda each: abs(each - frequency)), None)
+    if not bins:
+        raise MeasureError(f"no bin is left within ±{span / MHZ:g} MHz to compare the carrier with")
+    return db(signal / max(bins.values()))
 
-    def ratio(z, own):
-        bins = {frequency: abs(bin_of(time, z, frequency, start, length)) for frequency in frequencies}
-        signal = above_floor(bins.pop(min(bins, key=lambda frequency: abs(frequency - own))), own)
-        return db(signal / max(bins.values()))
 
-    return min(ratio(z_low, -offset_low), ratio(z_high, -offset_high))
+def signal_to_interference_db(time, z_low, z_high, start, length, offset_low=OFFSET_LOW, offset_high=OFFSET_HIGH, span=SIR_SPAN):
+    """The smaller, over both outputs, of the own carrier over the largest other bin within ±span, DC excluded."""
+    return min(carrier_over_other_bins_db(time, z_low, -offset_low, span, (), start, length),
+               carrier_over_other_bins_db(time, z_high, -offset_high, span, (), start, length))
+
+
+def spur_rejection_db(time, z_low, z_high, start, length, offset_low=OFFSET_LOW, offset_high=OFFSET_HIGH, span=SPUR_SPAN):
+    """The smaller, over both outputs, of the own carrier over the largest bin within ±span that holds no carrier.
+
+    DC, the own carrier and both bins where the other carrier leaks in are left out, because sideband
+    rejection already judges the leaks. What remains is spurs: clock and sequence products, not signal.
+    """
+    return min(carrier_over_other_bins_db(time, z_low, -offset_low, span, (-offset_high, offset_high), start, length),
+               carrier_over_other_bins_db(time, z_high, -offset_high, span, (-offset_low, offset_low), start, length))
 
 
 def folding_rejection_db(time, rf, z_low, wanted_rf, folded_rf, start, length, offset=OFFSET_LOW):

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import waves
-from .branch import Run, startup_figures
+from .branch import LATE_START, Run, startup_figures
 from .measure import MeasureError
 
 
@@ -13,15 +13,27 @@ def figures(bench, folder):
     table = waves.read(Path(folder) / "waves.txt")
     if bench == "startup":
         return startup_figures(table)
+    if bench == "concurrent_late":
+        return window_shift_figures(table)
     run = Run(table, bench)
     found = {"settle_mv": run.settle_mv()}
     if bench == "concurrent":
         found["sbr_db"] = run.sideband_rejection_db()
         found["sir_db"] = run.signal_to_interference_db()
+        found["spur_db"] = run.spur_rejection_db()
     elif bench == "folding":
         found["fold_650_db"] = run.folding_rejection_db()
     else:
         raise MeasureError(f"bench {bench!r} has no post script")
+    return found
+
+
+def window_shift_figures(table):
+    """The concurrent figures in the usual window and in one that starts 50 ns later, and how far sbr_db moves."""
+    early, late = Run(table, "concurrent_late"), Run(table, "concurrent_late", LATE_START)
+    found = {"settle_mv": early.settle_mv(), "sbr_db": early.sideband_rejection_db(), "spur_db": early.spur_rejection_db(),
+             "late_settle_mv": late.settle_mv(), "late_sbr_db": late.sideband_rejection_db(), "late_spur_db": late.spur_rejection_db()}
+    found["sbr_shift_db"] = found["late_sbr_db"] - found["sbr_db"]
     return found
 
 

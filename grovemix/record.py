@@ -6,6 +6,9 @@ from pathlib import Path
 
 RUNS = Path("build/signoff")
 RELTOL_LIMIT_DB = 1.0
+WINDOW_LIMIT_DB = 1.0
+SBR_LIMIT_DB = 30.0
+SAMPLES = 8
 
 
 def options(folder):
@@ -63,11 +66,56 @@ def reltol(target):
             f"The tighter tolerance moves sbr_db by {change:+.2f} dB, which {verdict} the bound of {RELTOL_LIMIT_DB:g} dB."]
 
 
+def window(target):
+    lines = ["# Sideband rejection in a later window", "",
+             "The concurrent bench was run 50 ns longer (bench concurrent_late), and its figures were taken in the",
+             "usual window from 50 to 150 ns and again from 100 to 200 ns. The run is `make window` (schematic",
+             "netlists).", "",
+             "| Corner | sbr_db | later sbr_db | change (dB) | settle_mv | later settle_mv | spur_db | later spur_db |",
+             "|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for corner in ("typical", "slow_cold"):
+        found = figures(RUNS / f"grovemix.sim.concurrent_late/spec/concurrent_late/{corner}/post.log")
+        lines.append(f"| {corner} | {found['sbr_db']:.2f} | {found['late_sbr_db']:.2f} | {found['sbr_shift_db']:+.2f} | "
+                     f"{found['settle_mv']:.2f} | {found['late_settle_mv']:.2f} | {found['spur_db']:.2f} | {found['late_spur_db']:.2f} |")
+        if abs(found["sbr_shift_db"]) >= WINDOW_LIMIT_DB:
+            misses.append(corner)
+    verdict = (f"sbr_db moves by more than {WINDOW_LIMIT_DB:g} dB at {', '.join(misses)}." if misses else
+               f"sbr_db moves by less than {WINDOW_LIMIT_DB:g} dB at both corners.")
+    return lines + ["", verdict]
+
+
+def samples(target):
+    lines = ["# Mismatch samples at the extreme corners", "",
+             f"The concurrent bench was run in the {SAMPLES} fixed-seed mismatch samples at slow_cold and at fast_hot,",
+             "the corners where CI draws no samples. The run is `make corner-samples` (schematic netlists).", "",
+             "| Sample | " + " | ".join(f"{corner} sbr_db | {corner} spur_db" for corner in ("slow_cold", "fast_hot")) + " |",
+             "|---|" + "---|---|" * 2]
+    misses = []
+    for seed in range(1, SAMPLES + 1):
+        row = [str(seed)]
+        for corner in ("slow_cold", "fast_hot"):
+            found = figures(RUNS / f"grovemix.sim.concurrent/spec/concurrent/{corner}_sample_{seed}/post.log")
+            row += [f"{found['sbr_db']:.2f}", f"{found['spur_db']:.2f}"]
+            if found["sbr_db"] < SBR_LIMIT_DB:
+                misses.append(f"sample {seed} at {corner} ({found['sbr_db']:.2f} dB)")
+        lines.append("| " + " | ".join(row) + " |")
+    lines.append("")
+    if misses:
+        lines.append(f"These samples miss the specification's {SBR_LIMIT_DB:g} dB: {'; '.join(misses)}. Each is listed in signoff/pending.")
+    else:
+        lines.append(f"Every sample meets the specification's {SBR_LIMIT_DB:g} dB.")
+    return lines
+
+
+RECORDS = {"startup": startup, "reltol": reltol, "window": window, "samples": samples}
+
+
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("startup", "reltol"):
-        raise SystemExit("usage: python3 -m grovemix.record startup|reltol OUT.md")
+    if len(argv) != 3 or argv[1] not in RECORDS:
+        raise SystemExit(f"usage: python3 -m grovemix.record {'|'.join(RECORDS)} OUT.md")
     print(f"recording {argv[1]} in {argv[2]}")
-    lines = {"startup": startup, "reltol": reltol}[argv[1]](argv[2])
+    lines = RECORDS[argv[1]](argv[2])
     lines += ["", "This file is written by `python3 -m grovemix.record` from the run's own logs."]
     Path(argv[2]).write_text("\n".join(lines) + "\n")
 

@@ -115,6 +115,27 @@ def test_sir_worst_output_in_both_orders():
         assert measure.signal_to_interference_db(time, z_low, z_high, START, LENGTH) == pytest.approx(20, abs=0.02)
 
 
+def test_spur_rejection_leaves_out_the_leaks_and_finds_a_spur_out_to_60_mhz():
+    time = grid()
+    z_low, z_high = leaky_pair(time, (0.1, 0.05), (0.1, 0.05))
+    z_low = z_low + 0.3 + 0.01 * np.exp(-2j * math.pi * 50 * MHZ * time)
+    # The leaks are 20 dB under the carriers and DC is above them, but neither counts as a spur.
+    assert measure.spur_rejection_db(time, z_low, z_high, START, LENGTH) == pytest.approx(40.0, abs=0.02)
+    # Beyond 60 MHz it is outside the span.
+    z_far = leaky_pair(time, (0.1, 0.05), (0.1, 0.05))[0] + 0.1 * np.exp(-2j * math.pi * 70 * MHZ * time)
+    z_far = z_far + 0.001 * np.exp(2j * math.pi * 30 * MHZ * time)
+    assert measure.spur_rejection_db(time, z_far, z_high, START, LENGTH) == pytest.approx(60.0, abs=0.02)
+
+
+def test_spur_rejection_worst_output_in_both_orders():
+    time = grid()
+    for low, high in ((0.02, 0.002), (0.002, 0.02)):
+        z_low, z_high = leaky_pair(time, (0.0, 0.0), (0.0, 0.0))
+        z_low = z_low + low * np.exp(2j * math.pi * 50 * MHZ * time)
+        z_high = z_high + high * np.exp(-2j * math.pi * 40 * MHZ * time)
+        assert measure.spur_rejection_db(time, z_low, z_high, START, LENGTH) == pytest.approx(-20 * math.log10(0.02), abs=0.02)
+
+
 def test_folding_rejection_refers_both_tones_to_the_rf_node():
     time = grid()
     rf = tone(time, 3.0e-3, 560 * MHZ) + tone(time, 1.5e-3, 660 * MHZ)
@@ -230,3 +251,5 @@ def test_outputs_with_nothing_converted_fail():
         measure.sideband_rejection_db(time, 1e-9 * z_low, 1e-9 * z_high, START, LENGTH)
     with pytest.raises(MeasureError, match="nothing was converted"):
         measure.signal_to_interference_db(time, 1e-9 * z_low, 1e-9 * z_high, START, LENGTH)
+    with pytest.raises(MeasureError, match="nothing was converted"):
+        measure.spur_rejection_db(time, 1e-9 * z_low, 1e-9 * z_high, START, LENGTH)
