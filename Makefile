@@ -8,7 +8,7 @@ LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit signoff branch blocks startup reltol clean freeze-exit
+.PHONY: all test unit signoff branch blocks startup reltol mismatch-blocks clean freeze-exit
 
 all: build/sequencer.vvp build/sequencer_cells.spice
 
@@ -59,6 +59,14 @@ reltol: all
 	@mkdir -p doc/results
 	$(SIGNOFF) sim -j 2 signoff/grovemix.toml concurrent concurrent_tight --corner typical --samples 0
 	$(PYTHON) -m grovemix.record reltol doc/results/reltol.md
+
+# I/Q balance of array, LO and TIAs in 8 mismatch samples, recorded in doc/results
+mismatch-blocks: all
+	@mkdir -p doc/results
+	$(SIGNOFF) sim -j 2 signoff/grovemix.toml array --corner typical,slow_cold --samples 8
+	$(SIGNOFF) sim -j 2 signoff/grovemix.toml lo_skew --corner typical --samples 8
+	$(SIGNOFF) sim -j 2 signoff/grovemix.toml tia_gain --corner typical --samples 8
+	$(PYTHON) -m grovemix.mismatch doc/results/mismatch.md
 
 clean:
 	rm -rf build
