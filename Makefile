@@ -60,12 +60,12 @@ reltol: all
 	$(SIGNOFF) sim -j 2 signoff/grovemix.toml concurrent concurrent_tight --corner typical --samples 0
 	$(PYTHON) -m grovemix.record reltol doc/results/reltol.md
 
-# I/Q balance of array, LO and TIAs in 8 mismatch samples, recorded in doc/results
+# I/Q balance of array, LO and TIAs in 8 mismatch samples at typical and slow_cold, recorded in doc/results
 mismatch-blocks: all
 	@mkdir -p doc/results
 	$(SIGNOFF) sim -j 2 signoff/grovemix.toml array --corner typical,slow_cold --samples 8
-	$(SIGNOFF) sim -j 2 signoff/grovemix.toml lo_skew --corner typical --samples 8
-	$(SIGNOFF) sim -j 2 signoff/grovemix.toml tia_gain --corner typical --samples 8
+	$(SIGNOFF) sim -j 2 signoff/grovemix.toml lo_skew --corner typical,slow_cold --samples 8
+	$(SIGNOFF) sim -j 2 signoff/grovemix.toml tia_gain --corner typical,slow_cold --samples 8
 	$(PYTHON) -m grovemix.mismatch doc/results/mismatch.md
 
 clean:

@@ -9,6 +9,8 @@ from pathlib import Path
 
 RUNS = Path("build/signoff")
 SAMPLES = 8
+CORNERS = ("typical", "slow_cold")
+BLOCKS = ("array", "lo_gen", "TIAs")
 
 
 def figures(path):
@@ -44,8 +46,15 @@ def table(rows, columns):
              "|---" * (len(columns) + 1) + "|"]
     for number, row in enumerate(rows, start=1):
         lines.append(f"| {number} | " + " | ".join(f"{row[name]:{form}}" for _, name, form in columns) + " |")
-    for label, statistic in (("mean", statistics.mean), ("sigma", statistics.stdev)):
-        lines.append(f"| {label} | " + " | ".join(f"{statistic([row[name] for row in rows]):{form}}" for _, name, form in columns) + " |")
+    lines.append("| mean | " + " | ".join(f"{statistics.mean([row[name] for row in rows]):{form}}" for _, name, form in columns) + " |")
+    lines.append("| sigma | " + " | ".join(f"{statistics.stdev([row[name] for row in rows]):{form.lstrip('+')}}" for _, name, form in columns) + " |")
+    return lines
+
+
+def corner_tables(runs, block, columns):
+    lines = []
+    for corner in CORNERS:
+        lines += [f"At {corner}:", "", *table(runs[block, corner], columns), ""]
     return lines
 
 
@@ -90,30 +99,21 @@ def document():
                    ("ε QQ/II (%)", "ii_qq_gain_error_pct", "+.3f"), ("θ QQ/II (deg)", "ii_qq_phase_error_deg", "+.3f"),
                    ("ε QI/IQ (%)", "iq_qi_gain_error_pct", "+.3f"), ("θ QI/IQ (deg)", "iq_qi_phase_error_deg", "+.3f"),
                    ("sbr_db", "sbr_db", ".1f")]
-    array_typical = samples("array", "typical", [name for _, name, _ in array_columns])
-    array_cold = samples("array", "slow_cold", [name for _, name, _ in array_columns])
-    lo = samples("lo_skew", "typical", [name for _, name, _ in lo_columns])
-    tia = samples("tia_gain", "typical", [name for _, name, _ in tia_columns])
+    runs = {(block, corner): samples(bench, corner, [name for _, name, _ in columns])
+            for block, bench, columns in (("array", "array", array_columns), ("lo_gen", "lo_skew", lo_columns),
+                                          ("TIAs", "tia_gain", tia_columns))
+            for corner in CORNERS}
 
-    # leak of each block at 3 sigma, in the own carrier's power
-    leak = {
-        "array, typical": array_leak(sigma(array_typical, "gain_error_pct"), sigma(array_typical, "phase_error_deg")),
-        "array, slow_cold": array_leak(sigma(array_cold, "gain_error_pct"), sigma(array_cold, "phase_error_deg")),
-        "lo_gen, typical": array_leak(sigma(lo, "lo_gain_error_pct"), sigma(lo, "lo_phase_error_deg")),
-        # A TIA pair leaks half as much as an LNTA or LO error of the same size.
-        "TIAs, typical": (array_leak(sigma(tia, "ii_qq_gain_error_pct"), sigma(tia, "ii_qq_phase_error_deg"))
-                          + array_leak(sigma(tia, "iq_qi_gain_error_pct"), sigma(tia, "iq_qi_phase_error_deg"))) / 2,
-    }
-    worst_sample = {"array, typical": worst(array_typical), "array, slow_cold": worst(array_cold),
-                    "lo_gen, typical": worst(lo), "TIAs, typical": worst(tia)}
-    sigmas = {
-        "array, typical": (sigma(array_typical, "gain_error_pct"), sigma(array_typical, "phase_error_deg")),
-        "array, slow_cold": (sigma(array_cold, "gain_error_pct"), sigma(array_cold, "phase_error_deg")),
-        "lo_gen, typical": (sigma(lo, "lo_gain_error_pct"), sigma(lo, "lo_phase_error_deg")),
-        "TIAs, typical": (math.hypot(sigma(tia, "ii_qq_gain_error_pct"), sigma(tia, "iq_qi_gain_error_pct")) / math.sqrt(2),
-                          math.hypot(sigma(tia, "ii_qq_phase_error_deg"), sigma(tia, "iq_qi_phase_error_deg")) / math.sqrt(2)),
-    }
-    combined = rejection_db(leak["array, typical"] + leak["lo_gen, typical"] + leak["TIAs, typical"])
+    # sigma of each block's errors, for the TIAs the rms over the two pairs
+    sigmas = {}
+    for corner in CORNERS:
+        array, lo, tia = runs["array", corner], runs["lo_gen", corner], runs["TIAs", corner]
+        sigmas["array", corner] = (sigma(array, "gain_error_pct"), sigma(array, "phase_error_deg"))
+        sigmas["lo_gen", corner] = (sigma(lo, "lo_gain_error_pct"), sigma(lo, "lo_phase_error_deg"))
+        sigmas["TIAs", corner] = (
+            math.hypot(sigma(tia, "ii_qq_gain_error_pct"), sigma(tia, "iq_qi_gain_error_pct")) / math.sqrt(2),
+            math.hypot(sigma(tia, "ii_qq_phase_error_deg"), sigma(tia, "iq_qi_phase_error_deg")) / math.sqrt(2))
+    leak = {key: array_leak(*value) for key, value in sigmas.items()}
 
     lines = [
         "# Mismatch of the blocks",
@@ -126,8 +126,8 @@ def document():
         "",
         "```",
         "signoff sim -j 2 signoff/grovemix.toml array --corner typical,slow_cold --samples 8",
-        "signoff sim -j 2 signoff/grovemix.toml lo_skew --corner typical --samples 8",
-        "signoff sim -j 2 signoff/grovemix.toml tia_gain --corner typical --samples 8",
+        "signoff sim -j 2 signoff/grovemix.toml lo_skew --corner typical,slow_cold --samples 8",
+        "signoff sim -j 2 signoff/grovemix.toml tia_gain --corner typical,slow_cold --samples 8",
         "python3 -m grovemix.mismatch doc/results/mismatch.md",
         "```",
         "",
@@ -144,14 +144,7 @@ def document():
         "RF node voltage. The DFT fundamental over the codes gives each LNTA's gain, and Q against −j times I",
         "gives ε and θ. G_m,pk is the peak code's current over the mean gate voltage.",
         "",
-        "Typical corner:",
-        "",
-        *table(array_typical, array_columns),
-        "",
-        "slow_cold corner:",
-        "",
-        *table(array_cold, array_columns),
-        "",
+        *corner_tables(runs, "array", array_columns),
         "## LO generator",
         "",
         "lo_gen runs from the differential 1.4 GHz clock through 50 Ω with 30 ps edges, with both mixers and",
@@ -161,8 +154,7 @@ def document():
         "(LO0 less LO180 against LO90 less LO270), from the fundamentals of the pulses between the threshold",
         "crossings, so they include the pulse widths as well as the edge times.",
         "",
-        *table(lo, lo_columns),
-        "",
+        *corner_tables(runs, "lo_gen", lo_columns),
         "## TIAs",
         "",
         "The four TIAs run on the bias block. Each input is fed through a switch held on, C_AC and R_DC to",
@@ -172,8 +164,7 @@ def document():
         "rejection is the own carrier over its leak into the other carrier's output, both leak bins added in",
         "power, for z1 = (BB_II + BB_QQ) + j(BB_IQ − BB_QI) and z2 = (BB_II − BB_QQ) + j(BB_IQ + BB_QI).",
         "",
-        *table(tia, tia_columns),
-        "",
+        *corner_tables(runs, "TIAs", tia_columns),
         "## Budget",
         "",
         "The cost of a block is its sideband rejection at 3 sigma of its own ε and θ, taken as",
@@ -184,14 +175,17 @@ def document():
         "| Block, corner | σ ε (%) | σ θ (deg) | sbr_db at 3σ | Worst sample sbr_db |",
         "|---|---|---|---|---|",
     ]
-    for block in leak:
-        lines.append(f"| {block} | {sigmas[block][0]:.3f} | {sigmas[block][1]:.3f} | "
-                     f"{rejection_db(leak[block]):.1f} | {worst_sample[block]:.1f} |")
+    for corner in CORNERS:
+        for block in BLOCKS:
+            lines.append(f"| {block}, {corner} | {sigmas[block, corner][0]:.3f} | {sigmas[block, corner][1]:.3f} | "
+                         f"{rejection_db(leak[block, corner]):.1f} | {worst(runs[block, corner]):.1f} |")
+    lines.append("")
+    for corner in CORNERS:
+        combined = rejection_db(sum(leak[block, corner] for block in BLOCKS))
+        lines.append(f"Array, LO and TIAs together allow {combined:.1f} dB at 3 sigma at {corner}.")
     lines += [
-        "",
-        f"Array, LO and TIAs together at typical allow {combined:.1f} dB at 3 sigma, against the specification's",
-        "30 dB in every sample. The mixers' own switch mismatch, the enable skew and the C_AC and R_DC of the",
-        "branch outside these benches are not included.",
+        "The specification sets 30 dB in every sample at every corner. The mixers' own switch mismatch, the",
+        "enable skew, and the C_AC and R_DC of the branch outside these benches are not included.",
         "",
         "This file is written by `python3 -m grovemix.mismatch` from the runs' own logs.",
     ]
