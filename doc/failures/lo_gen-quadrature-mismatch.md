@@ -1,0 +1,10 @@
+# lo_gen: quadrature error under mismatch
+
+## Symptom
+In 8 fixed-seed mismatch samples at typical (bench lo_skew, schematic, `make mismatch-blocks` on the circuits of commit a63f50f), the rise of each LO phase through the switch threshold lies 4.9 ps to 5.6 ps (sigma) from its ideal quarter-period place against LO0, and the rises of the four phases spread over up to 9.7 ps. The sideband rejection budget of the architecture (section Budgets) allows a quadrature error sigma of 2.3 ps. The phase error that the mixers see has a sigma of 0.74 degrees, and the unequal pulse widths add a gain error with a sigma of 0.79%, which the budget does not carry at all. The LO alone then allows 32.9 dB at 3 sigma, and its worst sample gives 37.6 dB.
+
+## Cause
+A one-off diagnostic deck, a copy of lo_skew that also timed every stage at mid-supply in the same 8 samples and is not kept, split the rise offsets (each phase against LO0) into about 2.4 ps rms from the divider latches, 2.5 ps rms from the decode NORs and 1.9 ps rms from the buffer chains. No single stage dominates. Every stage is built from minimum-length devices of 1 um to 16 um, and the NOR output rises through two stacked pMOS devices, so its slow edge turns a few millivolts of threshold mismatch into picoseconds.
+
+## Fix
+Not fixed yet. Device area in the latches, NORs and first buffer stage must grow by roughly a factor of 4 to halve the offsets, or the NOR rise must be made faster, and each costs lo_gen power. You should rerun `make mismatch-blocks` after any change in lo_gen and compare its LO table.
