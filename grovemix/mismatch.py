@@ -179,11 +179,10 @@ def document():
         for block in BLOCKS:
             lines.append(f"| {block}, {corner} | {sigmas[block, corner][0]:.3f} | {sigmas[block, corner][1]:.3f} | "
                          f"{rejection_db(leak[block, corner]):.1f} | {worst(runs[block, corner]):.1f} |")
-    lines.append("")
-    for corner in CORNERS:
-        combined = rejection_db(sum(leak[block, corner] for block in BLOCKS))
-        lines.append(f"Array, LO and TIAs together allow {combined:.1f} dB at 3 sigma at {corner}.")
+    combined = [f"{rejection_db(sum(leak[block, corner] for block in BLOCKS)):.1f} dB at {corner}" for corner in CORNERS]
     lines += [
+        "",
+        f"At 3 sigma, array, LO and TIAs together allow {' and '.join(combined)}.",
         "The specification sets 30 dB in every sample at every corner. The mixers' own switch mismatch, the",
         "enable skew, and the C_AC and R_DC of the branch outside these benches are not included.",
         "",
