@@ -8,7 +8,7 @@ LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed clean freeze-exit
+.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed mismatch-blocks clean freeze-exit
 
 all: build/sequencer.vvp build/sequencer_cells.spice
 
@@ -70,6 +70,14 @@ corner-samples: all
 	@mkdir -p doc/results
 	-$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml concurrent --corner slow_cold,fast_hot --samples 8
 	$(PYTHON) -m grovemix.record samples doc/results/corner_samples.md
+
+# I/Q balance of array, LO and TIAs in 8 mismatch samples at typical and slow_cold, recorded in doc/results
+mismatch-blocks: all
+	@mkdir -p doc/results
+	$(SIGNOFF) sim -j 2 signoff/grovemix.toml array --corner typical,slow_cold --samples 8
+	$(SIGNOFF) sim -j 2 signoff/grovemix.toml lo_skew --corner typical,slow_cold --samples 8
+	$(SIGNOFF) sim -j 2 signoff/grovemix.toml tia_gain --corner typical,slow_cold --samples 8
+	$(PYTHON) -m grovemix.mismatch doc/results/mismatch.md
 
 clean:
 	rm -rf build
