@@ -33,15 +33,36 @@ XMNS VCP IREF VSS VSS sg13_lv_nmos w=10u l=1u m=14
 XMPA2 PA VCP VDD VDD sg13_lv_pmos w=40u l=0.5u ng=2
 XMPA1 VCP VCP PA VDD sg13_lv_pmos w=112u l=0.13u ng=14
 
-* VMID shunt
-* A diode-connected inverter holds VMID near VDD/2 in class AB, because no follower fits at mid-supply at slow_cold.
-XMPM VMID VMID VDD VDD sg13_lv_pmos w=40u l=0.5u ng=4
-XMNM VMID VMID VSS VSS sg13_lv_nmos w=5u l=0.5u
+* VMID buffer
+* A symmetric OTA compares VMID/2 with VDD/4, so that its pMOS pair works near 0.3 V where
+* mid-supply leaves no room for either pair at slow_cold. The 6x output mirrors source and
+* sink up to 750 uA, and the MIM at VMID is the dominant pole.
+XRQ1 VDD RQ1 VSS rsil w=0.5u l=732u
+XRQ2 RQ1 RQ2 VSS rsil w=0.5u l=732u
+XRQ3 RQ2 VQREF VSS rsil w=0.5u l=732u
+XRQ4 VQREF VSS VSS rsil w=0.5u l=732u
+XRF1 VMID VQFB VSS rsil w=0.5u l=732u
+XRF2 VQFB VSS VSS rsil w=0.5u l=732u
+XMBT QT PREF VDD VDD sg13_lv_pmos w=40u l=1u ng=2
+XMBA QNA VQFB QT QT sg13_lv_pmos w=32u l=0.5u ng=4
+XMBB QNB VQREF QT QT sg13_lv_pmos w=32u l=0.5u ng=4
+XMBNA QNA QNA VSS VSS sg13_lv_nmos w=4u l=0.5u
+XMBNB QNB QNB VSS VSS sg13_lv_nmos w=4u l=0.5u
+XMBNC QPD QNA VSS VSS sg13_lv_nmos w=4u l=0.5u
+XMBPD QPD QPD VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2
+XMBSO VMID QPD VDD VDD sg13_lv_pmos w=72u l=0.5u ng=12
+XMBSI VMID QNB VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6
+XCVM VMID VSS cap_cmim w=52u l=52u
 
-* VCM
-XMPV VCM PREF VDD VDD sg13_lv_pmos w=20u l=1u
-* 4 kohm at 62.5 uA gives 0.25 V.
-XRV VCM VSS VSS rsil w=0.5u l=293u
+* VCM from a replica of one mixer switch finger
+* The replica sits at the switch's gate drive (VDD) and source (VCM) levels, so VCM falls with the
+* switch threshold and the supply. Halving its source voltage keeps VCM inside the TIA's input
+* range, 0.22 V at slow_cold to about 0.41 V at fast_hot.
+XMVR VDD VDD VRS VSS sg13_lv_nmos w=5u l=0.13u
+XMVS VRS IREF VSS VSS sg13_lv_nmos w=4u l=1u
+XRV1 VRS VCM VSS rsil w=0.5u l=366u
+XRV2 VCM VSS VSS rsil w=0.5u l=366u
+XCVC VCM VSS cap_cmim w=26u l=26u
 
 * TIA bias sinks
 XMT0 IBT0 IREF VSS VSS sg13_lv_nmos w=8u l=1u
