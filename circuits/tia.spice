@@ -4,10 +4,11 @@
 .subckt tia_amp IN_P IN_N OUT_P OUT_N CMC IBIAS VDD VSS
 
 * bias reference, 50 uA sunk by the bias block
-XMPB IBIAS IBIAS VDD VDD sg13_lv_pmos w=5u l=0.4u ng=1
+XMPB IBIAS IBIAS VDD VDD sg13_lv_pmos w=10u l=0.4u ng=2
 
 * input tail, 10x reference for 0.5 mA
-XMPT TAIL IBIAS VDD VDD sg13_lv_pmos w=50u l=0.4u ng=10
+* The mirrors on IBIAS run at low overdrive, so that the tail stays saturated with VCM at 0.33 V at slow_cold.
+XMPT TAIL IBIAS VDD VDD sg13_lv_pmos w=100u l=0.4u ng=20
 
 * input pair, wide for g_m1 above 3 mS at low overdrive
 * Bodies are tied to the tail to keep the tail saturated with the gates at VCM at slow_cold.
@@ -27,18 +28,19 @@ XMN6N OUT_N N1N VSS VSS sg13_lv_nmos w=40u l=0.3u ng=8
 XMN6P OUT_P N1P VSS VSS sg13_lv_nmos w=40u l=0.3u ng=8
 
 * output sources, 8x reference, above the driver current at every corner
-XMP7N OUT_N IBIAS VDD VDD sg13_lv_pmos w=40u l=0.4u ng=8
-XMP7P OUT_P IBIAS VDD VDD sg13_lv_pmos w=40u l=0.4u ng=8
+XMP7N OUT_N IBIAS VDD VDD sg13_lv_pmos w=80u l=0.4u ng=16
+XMP7P OUT_P IBIAS VDD VDD sg13_lv_pmos w=80u l=0.4u ng=16
 
 * CMFB pull-downs, sized so that CMC sits near the CMFB diode voltage
 * They alone pull the outputs down from VDD while the input pair is off.
-XMN8N OUT_N CMC VSS VSS sg13_lv_nmos w=8u l=0.2u ng=2
-XMN8P OUT_P CMC VSS VSS sg13_lv_nmos w=8u l=0.2u ng=2
+XMN8N OUT_N CMC VSS VSS sg13_lv_nmos w=32u l=0.2u ng=8
+XMN8P OUT_P CMC VSS VSS sg13_lv_nmos w=32u l=0.2u ng=8
 
-* Miller compensation, 1 pF, nulling resistor about 630 ohm puts the zero in the left half-plane
-XCCN OUT_N ZN cap_cmim w=25.8u l=25.8u
+* Miller compensation, 0.3 pF, nulling resistor about 630 ohm puts the zero in the left half-plane
+* The small Miller capacitor keeps 20 dB of loop gain at 10 MHz at ss, 1.08 V, 85 C, where the pair is weakest.
+XCCN OUT_N ZN cap_cmim w=14.1u l=14.1u
 XRZN ZN N1N VSS rsil w=1u l=90u
-XCCP OUT_P ZP cap_cmim w=25.8u l=25.8u
+XCCP OUT_P ZP cap_cmim w=14.1u l=14.1u
 XRZP ZP N1P VSS rsil w=1u l=90u
 
 * input shunt for the mixer's RF currents, 4.5 pF and 5 pF at the high MIM corner
@@ -49,7 +51,7 @@ XCBB IN_P IN_N cap_cmim w=55u l=55u
 .subckt tia_cmfb OUT_P OUT_N VCM CMC IBIAS VDD VSS
 
 * tail, 40 uA from the reference
-XMPC CT IBIAS VDD VDD sg13_lv_pmos w=4u l=0.4u ng=1
+XMPC CT IBIAS VDD VDD sg13_lv_pmos w=8u l=0.4u ng=2
 
 * sense and reference pairs, long for a small systematic offset
 XMS1 CMA OUT_P CT CT sg13_lv_pmos w=16u l=1u ng=2
@@ -58,8 +60,9 @@ XMR1 CMC VCM CT CT sg13_lv_pmos w=16u l=1u ng=2
 XMR2 CMC VCM CT CT sg13_lv_pmos w=16u l=1u ng=2
 
 * mirror load, long for output resistance
-XMNA CMA CMA VSS VSS sg13_lv_nmos w=6u l=4u ng=1
-XMNB CMC CMA VSS VSS sg13_lv_nmos w=6u l=4u ng=1
+* Wide, so that CMA and CMC stay low enough for the reference pair to stay saturated with VCM at 0.18 V.
+XMNA CMA CMA VSS VSS sg13_lv_nmos w=18u l=4u ng=3
+XMNB CMC CMA VSS VSS sg13_lv_nmos w=18u l=4u ng=3
 
 * CM loop compensation, 0.2 pF each, cancels for differential signals
 XCMN OUT_N CMC cap_cmim w=11.5u l=11.5u
