@@ -69,6 +69,7 @@ VE6 ei6 0 0
 VE7 ei7 0 0
 
 .control
+set num_threads=1
 save all
 op
 

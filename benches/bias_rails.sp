@@ -69,7 +69,8 @@ VE6 ei6 0 pulse(0 {vdd} 5.1667n 30p 30p 2.47n 6.6667n)
 VE7 ei7 0 pulse(0 {vdd} 6n 30p 30p 0.8033n 6.6667n)
 
 .control
-save v(vdd) v(vcn) v(vcp) v(vmid) i(vdd) v(out_ip) v(out_in)
+set num_threads=1
+save v(vdd) v(vcn) v(vcp) v(vmid) v(vcm) i(vdd) v(out_ip) v(out_in)
 tran 10p 34.33n 0 20p
 
 * measure ripple over three IF periods after two periods of settling
@@ -82,6 +83,9 @@ meas tran vmid_min min v(vmid) from=14.33n to=34.33n
 meas tran vcn_avg avg v(vcn) from=14.33n to=34.33n
 meas tran vcp_avg avg v(vcp) from=14.33n to=34.33n
 meas tran vmid_avg avg v(vmid) from=14.33n to=34.33n
+meas tran vcm_avg avg v(vcm) from=14.33n to=34.33n
+meas tran vcm_max max v(vcm) from=14.33n to=34.33n
+meas tran vcm_min min v(vcm) from=14.33n to=34.33n
 meas tran idd_avg avg i(vdd) from=14.33n to=34.33n
 meas tran vdd_avg avg v(vdd) from=14.33n to=34.33n
 
@@ -89,6 +93,7 @@ meas tran vdd_avg avg v(vdd) from=14.33n to=34.33n
 let vcn_ripple_mv = (vcn_max - vcn_min) * 1e3
 let vcp_ripple_mv = (vcp_max - vcp_min) * 1e3
 let vmid_ripple_mv = (vmid_max - vmid_min) * 1e3
+let vcm_ripple_mv = (vcm_max - vcm_min) * 1e3
 let power_mw = -idd_avg * vdd_avg * 1e3
 echo "vcn_ripple_mv = $&vcn_ripple_mv"
 echo "vcp_ripple_mv = $&vcp_ripple_mv"
@@ -96,6 +101,8 @@ echo "vmid_ripple_mv = $&vmid_ripple_mv"
 echo "vcn_v = $&vcn_avg"
 echo "vcp_v = $&vcp_avg"
 echo "vmid_v = $&vmid_avg"
+echo "vcm_v = $&vcm_avg"
+echo "vcm_ripple_mv = $&vcm_ripple_mv"
 echo "power_mw = $&power_mw"
 .endc
 

@@ -23,11 +23,15 @@ CW270 LO270 0 10f
 XMIXI in_ip in_in LO0 LO90 LO180 LO270 bb_iip bb_iin bb_iqp bb_iqn 0 mixer
 XMIXQ in_qp in_qn LO0 LO90 LO180 LO270 bb_qip bb_qin bb_qqp bb_qqn 0 mixer
 
-* make VCM from its own supply, about 0.25 V at 1.2 V
+* take VCM from the bias block on its own supply
 VDDB vdd_bench 0 {vdd}
-XRVT vdd_bench vcm 0 rsil w=1u l=520u
-XRVB vcm 0 0 rsil w=1u l=136u
-XCVCM vcm 0 cap_cmim w=80u l=80u
+IREF vdd_bench iref 50u
+RREF vdd_bench iref 1meg
+XBIAS iref vbn vbp vcn vcp vmid vcm ibt0 ibt1 ibt2 ibt3 vdd_bench 0 bias
+XLT0 ibt0 ibt0 vdd_bench vdd_bench sg13_lv_pmos w=10u l=0.4u ng=2
+XLT1 ibt1 ibt1 vdd_bench vdd_bench sg13_lv_pmos w=10u l=0.4u ng=2
+XLT2 ibt2 ibt2 vdd_bench vdd_bench sg13_lv_pmos w=10u l=0.4u ng=2
+XLT3 ibt3 ibt3 vdd_bench vdd_bench sg13_lv_pmos w=10u l=0.4u ng=2
 
 * hold every mixer terminal at VCM, as the TIA virtual grounds do
 XRH1 in_ip vcm 0 rsil w=1u l=40u
@@ -77,6 +81,8 @@ let vth_switch = vcm_avg + vtn
 let v10 = 0.1*vsup
 let v90 = 0.9*vsup
 print vcm_avg vtn vth_switch
+let vcm_v = vcm_avg
+print vcm_v
 
 * time the threshold crossings against LO0, each phase a quarter period later
 * Every edge is searched from a point an eighth of a period ahead of its ideal time, so a

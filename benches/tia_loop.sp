@@ -8,32 +8,37 @@ XRDC LNTA VMID VSS rsil w=2u l=287u
 XCW IN VSS cap_cmim w=8u l=8u
 .ends tia_source
 
-* supplies
+* supplies and platform reference
 VDD vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
+IREF vbench iref 50u
+RREF vbench iref 1meg
 
-* VMID and VCM from rsil dividers until the bias block is in place
-XRM1 vbench vmid 0 rsil w=4u l=57u
-XRM2 vmid 0 0 rsil w=4u l=57u
-XRC1 vbench vcm 0 rsil w=1u l=200u
-XRC2 vcm 0 0 rsil w=1u l=51.6u
+* VMID, VCM and TIA bias currents from the bias block
+XBIAS iref vbn vbp vcn vcp vmid vcm ibt0 ibt1 ibt2 ibt3 vbench 0 bias
+
+* load the unused TIA bias outputs as the other TIAs do
+XLT2 ibt2 ibt2 vbench vbench sg13_lv_pmos w=10u l=0.4u ng=2
+XLT3 ibt3 ibt3 vbench vbench sg13_lv_pmos w=10u l=0.4u ng=2
+
+* pass 100 uA through one switch held on, for its resistance at VCM
+IRONIN 0 ron_in 100u
+IRONOUT ron_out 0 100u
+XRH ron_out vcm 0 rsil w=1u l=40u
+XRON ron_in vbench ron_out 0 sg13_lv_nmos w=40u l=0.13u ng=8
 
 * closed-loop TIA for the supply current
-ICL ibcl 0 50u
-RCL ibcl 0 1Meg
 XSCP icp vmid vbench 0 tia_source
 XSCN icn vmid vbench 0 tia_source
-XCL icp icn ocp ocn vcm ibcl vdd 0 tia
+XCL icp icn ocp ocn vcm ibt0 vdd 0 tia
 XLCP ocp 0 cap_cmim w=8u l=8u
 XLCN ocn 0 cap_cmim w=8u l=8u
 
 * TIA of the same parts with both loops opened by probes
-ILP iblp 0 50u
-RLP iblp 0 1Meg
 XSLP inp vmid vbench 0 tia_source
 XSLN inn vmid vbench 0 tia_source
-XAMP inp inn ap an cmcy iblp vbench 0 tia_amp
-XCMFB ap an vcm cmcx iblp vbench 0 tia_cmfb
+XAMP inp inn ap an cmcy ibt1 vbench 0 tia_amp
+XCMFB ap an vcm cmcx ibt1 vbench 0 tia_cmfb
 XFBP fp inp 0 tia_feedback
 XFBN fn inn 0 tia_feedback
 XLP ap 0 cap_cmim w=8u l=8u
@@ -50,9 +55,12 @@ VPC cmcy cmcx dc 0 ac 0
 IPC 0 cmcx dc 0 ac 0
 
 .control
+set num_threads=1
 op
 let itia_ma = -1000*i(vdd)
-print itia_ma
+let vcm_v = v(vcm)
+let r_on_ohm = (v(ron_in) - v(ron_out))/100u
+print itia_ma vcm_v r_on_ohm
 
 * differential, voltage then current injection
 alter @vpp[acmag] = 1

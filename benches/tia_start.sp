@@ -8,32 +8,34 @@ XRDC LNTA VMID VSS rsil w=2u l=287u
 XCW IN VSS cap_cmim w=8u l=8u
 .ends tia_source
 
-* one TIA with its input network, next-stage loads and rsil references
-.subckt tia_bench OUT_P OUT_N IN_P IN_N VCM IBIAS VDD VSS
-XRM1 VDD VMID VSS rsil w=4u l=57u
-XRM2 VMID VSS VSS rsil w=4u l=57u
-XRC1 VDD VCM VSS rsil w=1u l=200u
-XRC2 VCM VSS VSS rsil w=1u l=51.6u
-RIB IBIAS VSS 1Meg
+* one TIA with its input network, next-stage loads and its own bias block
+.subckt tia_bench OUT_P OUT_N IN_P IN_N VCM IREF VDD VSS
+XBIAS IREF VBN VBP VCN VCP VMID VCM IBT0 IBT1 IBT2 IBT3 VDD VSS bias
+XLT1 IBT1 IBT1 VDD VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XLT2 IBT2 IBT2 VDD VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XLT3 IBT3 IBT3 VDD VDD sg13_lv_pmos w=10u l=0.4u ng=2
 XSP IN_P VMID VDD VSS tia_source
 XSN IN_N VMID VDD VSS tia_source
-XTIA IN_P IN_N OUT_P OUT_N VCM IBIAS VDD VSS tia
+XTIA IN_P IN_N OUT_P OUT_N VCM IBT0 VDD VSS tia
 XLP OUT_P VSS cap_cmim w=8u l=8u
 XLN OUT_N VSS cap_cmim w=8u l=8u
 .ends tia_bench
 
 * copy a: supply on, outputs and inputs start at VDD
 VDDA vdda 0 {vdd}
-IBA iba 0 50u
-XA oap oan iap ian vcma iba vdda 0 tia_bench
+IREFA vdda irefa 50u
+RREFA vdda irefa 1meg
+XA oap oan iap ian vcma irefa vdda 0 tia_bench
 .ic v(oap)={vdd} v(oan)={vdd} v(iap)={vdd} v(ian)={vdd}
 
-* copy b: supply, VCM divider and bias current ramp up in 10 ns
+* copy b: supply and reference current ramp up together in 10 ns
 VDDB vddb 0 pwl(0 0 10n {vdd})
-IBB ibb 0 pwl(0 0 10n 50u)
-XB obp obn ibp ibn vcmb ibb vddb 0 tia_bench
+IREFB vddb irefb pwl(0 0 10n 50u)
+RREFB vddb irefb 1meg
+XB obp obn ibp ibn vcmb irefb vddb 0 tia_bench
 
 .control
+set num_threads=1
 tran 0.1n 200n
 
 * output common-mode error of each copy
@@ -57,7 +59,8 @@ let settle_ns = settle_a_ns
 if settle_b_ns > settle_a_ns
   let settle_ns = settle_b_ns
 end
-print settle_a_ns settle_b_ns settle_ns
+let vcm_v = v(vcma)[length(v(vcma))-1]
+print settle_a_ns settle_b_ns settle_ns vcm_v
 .endc
 
 .end
