@@ -71,23 +71,31 @@ VE7 ei7 0 pulse(0 {vdd} 6n 30p 30p 0.8033n 6.6667n)
 .control
 set num_threads=1
 save v(vdd) v(vcn) v(vcp) v(vmid) v(vcm) i(vdd) v(out_ip) v(out_in)
-tran 10p 34.33n 0 20p
+tran 10p 114.33n 0 20p
 
-* measure ripple over three IF periods after two periods of settling
-meas tran vcn_max max v(vcn) from=14.33n to=34.33n
-meas tran vcn_min min v(vcn) from=14.33n to=34.33n
-meas tran vcp_max max v(vcp) from=14.33n to=34.33n
-meas tran vcp_min min v(vcp) from=14.33n to=34.33n
-meas tran vmid_max max v(vmid) from=14.33n to=34.33n
-meas tran vmid_min min v(vmid) from=14.33n to=34.33n
-meas tran vcn_avg avg v(vcn) from=14.33n to=34.33n
-meas tran vcp_avg avg v(vcp) from=14.33n to=34.33n
-meas tran vmid_avg avg v(vmid) from=14.33n to=34.33n
-meas tran vcm_avg avg v(vcm) from=14.33n to=34.33n
-meas tran vcm_max max v(vcm) from=14.33n to=34.33n
-meas tran vcm_min min v(vcm) from=14.33n to=34.33n
-meas tran idd_avg avg i(vdd) from=14.33n to=34.33n
-meas tran vdd_avg avg v(vdd) from=14.33n to=34.33n
+* measure ripple over three IF periods after fourteen periods of settling
+* The operating point is taken with every cell off, and the rails take tens of ns to reach their running levels.
+meas tran vcn_max max v(vcn) from=94.33n to=114.33n
+meas tran vcn_min min v(vcn) from=94.33n to=114.33n
+meas tran vcp_max max v(vcp) from=94.33n to=114.33n
+meas tran vcp_min min v(vcp) from=94.33n to=114.33n
+meas tran vmid_max max v(vmid) from=94.33n to=114.33n
+meas tran vmid_min min v(vmid) from=94.33n to=114.33n
+meas tran vcn_avg avg v(vcn) from=94.33n to=114.33n
+meas tran vcp_avg avg v(vcp) from=94.33n to=114.33n
+meas tran vmid_avg avg v(vmid) from=94.33n to=114.33n
+* drift of VMID and the rails, first against last IF period of the window
+meas tran vmid_first avg v(vmid) from=94.33n to=101n
+meas tran vmid_last avg v(vmid) from=107.67n to=114.33n
+meas tran vcn_first avg v(vcn) from=94.33n to=101n
+meas tran vcn_last avg v(vcn) from=107.67n to=114.33n
+meas tran vcp_first avg v(vcp) from=94.33n to=101n
+meas tran vcp_last avg v(vcp) from=107.67n to=114.33n
+meas tran vcm_avg avg v(vcm) from=94.33n to=114.33n
+meas tran vcm_max max v(vcm) from=94.33n to=114.33n
+meas tran vcm_min min v(vcm) from=94.33n to=114.33n
+meas tran idd_avg avg i(vdd) from=94.33n to=114.33n
+meas tran vdd_avg avg v(vdd) from=94.33n to=114.33n
 
 * print figures
 let vcn_ripple_mv = (vcn_max - vcn_min) * 1e3
@@ -103,6 +111,12 @@ echo "vcp_v = $&vcp_avg"
 echo "vmid_v = $&vmid_avg"
 echo "vcm_v = $&vcm_avg"
 echo "vcm_ripple_mv = $&vcm_ripple_mv"
+let vmid_drift_mv = (vmid_last - vmid_first) * 1e3
+let vcn_drift_mv = (vcn_last - vcn_first) * 1e3
+let vcp_drift_mv = (vcp_last - vcp_first) * 1e3
+echo "vmid_drift_mv = $&vmid_drift_mv"
+echo "vcn_drift_mv = $&vcn_drift_mv"
+echo "vcp_drift_mv = $&vcp_drift_mv"
 echo "power_mw = $&power_mw"
 .endc
 

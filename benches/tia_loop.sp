@@ -54,6 +54,9 @@ IPN 0 an dc 0 ac 0
 VPC cmcy cmcx dc 0 ac 0
 IPC 0 cmcx dc 0 ac 0
 
+* start the operating point near VCM, because from zero it needs the transient fallback at slow_cold with res wcs
+.nodeset v(ocp)=0.25 v(ocn)=0.25 v(icp)=0.25 v(icn)=0.25 v(ap)=0.25 v(an)=0.25 v(inp)=0.25 v(inn)=0.25
+
 .control
 set num_threads=1
 op

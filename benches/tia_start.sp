@@ -43,6 +43,7 @@ let erra = abs((v(oap) + v(oan))/2 - v(vcma))
 let errb = abs((v(obp) + v(obn))/2 - v(vcmb))
 meas tran settle_a when erra=0.01 cross=last
 meas tran settle_b when errb=0.01 cross=last
+meas tran start_a find erra at=0
 meas tran final_a find erra at=200n
 meas tran final_b find errb at=200n
 
@@ -54,6 +55,11 @@ if final_a >= 0.01
 end
 if final_b >= 0.01
   let settle_b_ns = 1000
+end
+* A failed operating point drops the .ic, so copy a must start far from VCM to count.
+if start_a < 0.3
+  echo "Error: copy a did not start with its outputs at VDD"
+  let settle_a_ns = 1000
 end
 let settle_ns = settle_a_ns
 if settle_b_ns > settle_a_ns

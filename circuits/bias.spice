@@ -34,34 +34,35 @@ XMPA2 PA VCP VDD VDD sg13_lv_pmos w=40u l=0.5u ng=2
 XMPA1 VCP VCP PA VDD sg13_lv_pmos w=112u l=0.13u ng=14
 
 * VMID buffer
-* A symmetric OTA compares VMID/2 with VDD/4, so that its pMOS pair works near 0.3 V where
-* mid-supply leaves no room for either pair at slow_cold. The 6x output mirrors source and
-* sink up to 750 uA, and the MIM at VMID is the dominant pole.
+* A symmetric OTA compares VMID/2 with VDD/4, because at slow_cold mid-supply leaves no room for
+* either type of input pair. The 6x output mirrors source and sink up to 750 uA, and VMID is the
+* loop's dominant pole.
 XRQ1 VDD RQ1 VSS rsil w=0.5u l=732u
 XRQ2 RQ1 RQ2 VSS rsil w=0.5u l=732u
 XRQ3 RQ2 VQREF VSS rsil w=0.5u l=732u
 XRQ4 VQREF VSS VSS rsil w=0.5u l=732u
 XRF1 VMID VQFB VSS rsil w=0.5u l=732u
 XRF2 VQFB VSS VSS rsil w=0.5u l=732u
-XMBT QT PREF VDD VDD sg13_lv_pmos w=40u l=1u ng=2
-XMBA QNA VQFB QT QT sg13_lv_pmos w=32u l=0.5u ng=4
+XMBT QT PREF VDD VDD sg13_lv_pmos w=40u l=1u ng=2 $ 125 uA, two copies of PREF
+XMBA QNA VQFB QT QT sg13_lv_pmos w=32u l=0.5u ng=4 $ weak inversion for g_m
 XMBB QNB VQREF QT QT sg13_lv_pmos w=32u l=0.5u ng=4
 XMBNA QNA QNA VSS VSS sg13_lv_nmos w=4u l=0.5u
 XMBNB QNB QNB VSS VSS sg13_lv_nmos w=4u l=0.5u
 XMBNC QPD QNA VSS VSS sg13_lv_nmos w=4u l=0.5u
 XMBPD QPD QPD VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2
-XMBSO VMID QPD VDD VDD sg13_lv_pmos w=72u l=0.5u ng=12
-XMBSI VMID QNB VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6
-XCVM VMID VSS cap_cmim w=52u l=52u
+XMBSO VMID QPD VDD VDD sg13_lv_pmos w=72u l=0.5u ng=12 $ 6x XMBPD
+XMBSI VMID QNB VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6 $ 6x XMBNB
+XCVM VMID VSS cap_cmim w=81.6u l=81.6u $ 10 pF, ripple from R_DC against start-up speed
 
 * VCM from a replica of one mixer switch finger
-* The replica sits at the switch's gate drive (VDD) and source (VCM) levels, so VCM falls with the
-* switch threshold and the supply. Halving its source voltage keeps VCM inside the TIA's input
-* range, 0.22 V at slow_cold to about 0.41 V at fast_hot.
-XMVR VDD VDD VRS VSS sg13_lv_nmos w=5u l=0.13u
-XMVS VRS IREF VSS VSS sg13_lv_nmos w=4u l=1u
+* The replica's gate is at the LO high level (VDD) and its body at VSS, so VRS = VDD - V_GS falls
+* with the switch threshold and the supply. Half of VRS keeps both the switch overdrive and the
+* TIA's input range, 0.20 V at slow_cold to 0.39 V at fast_hot.
+XMVR VDD VDD VRS VSS sg13_lv_nmos w=5u l=0.13u $ one finger of the mixer switch
+XMVS VRS IREF VSS VSS sg13_lv_nmos w=4u l=1u $ 25 uA, the divider adds 40 to 80 uA
 XRV1 VRS VCM VSS rsil w=0.5u l=366u
 XRV2 VCM VSS VSS rsil w=0.5u l=366u
+* Keep the filter fast, because VCM must be up before the TIA common-mode loop settles at start-up.
 XCVC VCM VSS cap_cmim w=26u l=26u
 
 * TIA bias sinks
