@@ -50,7 +50,7 @@ XMBNA QNA QNA VSS VSS sg13_lv_nmos w=4u l=0.5u
 XMBNB QNB QNB VSS VSS sg13_lv_nmos w=4u l=0.5u
 XMBNC QPD QNA VSS VSS sg13_lv_nmos w=4u l=0.5u
 XMBPD QPD QPD VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2
-XMBSO VMID QPD VDD VDD sg13_lv_pmos w=72u l=0.5u ng=12 $ 6x XMBPD
+XMBSO VMID QPD VDD VDD sg13_lv_pmos w=78u l=0.5u ng=13 $ 6.5x XMBPD, more than the sink for the divider and mirror errors
 XMBSI VMID QNB VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6 $ 6x XMBNB
 XCVM VMID VSS cap_cmim w=81.6u l=81.6u $ 10 pF, ripple from R_DC against start-up speed
 

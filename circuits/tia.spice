@@ -64,9 +64,10 @@ XMR2 CMC VCM CT CT sg13_lv_pmos w=16u l=1u ng=2
 XMNA CMA CMA VSS VSS sg13_lv_nmos w=18u l=4u ng=3
 XMNB CMC CMA VSS VSS sg13_lv_nmos w=18u l=4u ng=3
 
-* CM loop compensation, 0.2 pF each, cancels for differential signals
-XCMN OUT_N CMC cap_cmim w=11.5u l=11.5u
-XCMP OUT_P CMC cap_cmim w=11.5u l=11.5u
+* CM loop compensation, 0.15 pF each, cancels for differential signals
+* Smaller values speed the common-mode recovery at start-up but cost CM phase margin at fast_hot.
+XCMN OUT_N CMC cap_cmim w=10u l=10u
+XCMP OUT_P CMC cap_cmim w=10u l=10u
 .ends tia_cmfb
 
 * feedback of one side, R_F 1.2 kohm and C_F 2.9 pF for a 45 MHz pole
