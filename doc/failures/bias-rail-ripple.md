@@ -8,4 +8,12 @@ At a code edge up to seven cells turn on at once. Each moves about 50 fC of casc
 
 ## Fix
 
-Not yet fixed. The cascode widths (40 µm nMOS, 64 µm pMOS) set the charge, and narrower cascodes or more decoupling at the array are the options, because the ripple scales with charge over capacitance. VMID needs a lower output resistance than the inverter shunt gives.
+Most of the figure was not ripple. The bench's operating point is taken with every cell off, and its 20 ns window started 14 ns into the run, while VCN, VCP and VMID were still moving to their running levels. The bench now measures over three IF periods after 94 ns and prints the drift of each rail across its window apart from the peak-to-peak ripple. VMID is also buffered now (see the VMID buffer note). With the sequence running, bias_rails (schematic) gives:
+
+| Corner | vcn_ripple_mv | vcp_ripple_mv | vmid_ripple_mv | vcn_drift_mv | vcp_drift_mv | vmid_drift_mv |
+|---|---|---|---|---|---|---|
+| typical | 6.0 | 5.0 | 3.1 | −0.16 | −0.01 | −1.7 |
+| slow_cold | 4.2 | 4.2 | 5.7 | −0.16 | −0.04 | −2.6 |
+| fast_hot | 7.5 | 5.5 | 2.0 | −0.16 | −0.02 | −1.4 |
+
+Every rail is now under the 10 mV of the architecture plan. The mean shift of VCN and VCP with the switching current remains. At typical, VCN is 0.846 V at the frozen peak code (array_dc) and 0.755 V with the sequence running (bias_rails).
