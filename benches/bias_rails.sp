@@ -19,10 +19,10 @@ XCVCN vcn 0 cap_cmim w=115.5u l=115.5u
 XCVCP vcp 0 cap_cmim w=163.3u l=163.3u
 
 * TIA bias inputs
-XLT0 ibt0 ibt0 vddt vddt sg13_lv_pmos w=10u l=0.5u
-XLT1 ibt1 ibt1 vddt vddt sg13_lv_pmos w=10u l=0.5u
-XLT2 ibt2 ibt2 vddt vddt sg13_lv_pmos w=10u l=0.5u
-XLT3 ibt3 ibt3 vddt vddt sg13_lv_pmos w=10u l=0.5u
+XLT0 ibt0 ibt0 vddt vddt sg13_lv_pmos w=10u l=0.4u ng=2
+XLT1 ibt1 ibt1 vddt vddt sg13_lv_pmos w=10u l=0.4u ng=2
+XLT2 ibt2 ibt2 vddt vddt sg13_lv_pmos w=10u l=0.4u ng=2
+XLT3 ibt3 ibt3 vddt vddt sg13_lv_pmos w=10u l=0.4u ng=2
 
 * quiet RF node, 50 ohm source and 50 ohm termination in parallel
 XRRF rf 0 0 rsil w=5u l=18.3u
