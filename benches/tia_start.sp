@@ -38,6 +38,9 @@ XB obp obn ibp ibn vcmb irefb vddb 0 tia_bench
 
 .control
 set num_threads=1
+* Shunt every node with 1 Tohm, because with the pair off the first-stage nodes carry no current and the
+* operating point of some mismatch samples at slow_cold fails, and its transient fallback drops the .ic.
+option rshunt=1e12
 tran 0.1n 200n
 
 * output common-mode error of each copy
