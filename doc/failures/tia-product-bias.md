@@ -18,7 +18,7 @@ The window was set by three devices. The CMFB reference pair needs CMC below VCM
 | CM compensation 0.15 pF each | faster common-mode recovery from the supply ramp, 55.6 degrees of CM margin left at fast_hot |
 | VCM filter in the bias block 1 pF on 2.5 kΩ | VCM up within 10 ns of the supply ramp |
 
-R_F and C_F are unchanged. The tia_start bench now hints the bias block's levels with .nodeset and fails when copy a does not start with its outputs at VDD, because at slow_cold a failed operating point had dropped the .ic and copy a started settled. Every figure below comes from tia_loop and tia_start on the bias block (schematic).
+R_F and C_F are unchanged. The tia_start bench now fails when copy a does not start with its outputs at VDD. At slow_cold the operating point with the pair off had failed in every mismatch sample, and its transient fallback dropped the .ic, so copy a started settled. A .nodeset of the bias block's levels and a 1 TΩ shunt at every node (ngspice rshunt) make it converge at every corner and in every sample tried. Every figure below comes from tia_loop and tia_start on the bias block (schematic).
 
 | Corner | settle_ns | pm_deg | cm_pm_deg | lg_10mhz_db |
 |---|---|---|---|---|
@@ -31,3 +31,5 @@ R_F and C_F are unchanged. The tia_start bench now hints the bias block's levels
 | ss, 1.08 V, −40 C, res wcs, cap bcs | 40.1 | 59.9 | 70.2 | 24.4 |
 
 Note that the loop gain at ss, 1.08 V, 85 C is within 0.3 dB of the plan. There, cutting the Miller capacitor from 0.4 pF to 0.3 pF gained 0.15 dB, and 20% more tail and output current gained 0.4 dB for 0.3 mA, so neither is a large lever (tia_loop, schematic). The first-stage node capacitance appears to set the gain-bandwidth once the Miller capacitor is small, which was not analysed further. The slower start-up copy is the supply ramp, in which VMID rises through C_AC into the TIA inputs while the common-mode loop settles.
+
+In eight fixed-seed mismatch samples (schematic), tia_start settles in 41.4 to 43.0 ns at slow_cold and 45.9 to 47.2 ns at ss, 1.08 V, 85 C. In eight samples tia_loop gives 20.1 to 20.6 dB of loop gain at 10 MHz and 64.8 to 65.9 degrees of margin at ss, 1.08 V, 85 C, and 54.4 to 58.2 degrees of CM margin at fast_hot.
