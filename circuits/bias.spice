@@ -44,8 +44,8 @@ XRQ4 VQREF VSS VSS rsil w=0.5u l=732u
 XRF1 VMID VQFB VSS rsil w=0.5u l=732u
 XRF2 VQFB VSS VSS rsil w=0.5u l=732u
 XMBT QT PREF VDD VDD sg13_lv_pmos w=40u l=1u ng=2 $ 125 uA, two copies of PREF
-XMBA QNA VQFB QT QT sg13_lv_pmos w=32u l=0.5u ng=4 $ weak inversion for g_m
-XMBB QNB VQREF QT QT sg13_lv_pmos w=32u l=0.5u ng=4
+XMBA QNA VQFB QT QT sg13_lv_pmos w=64u l=0.5u ng=8 $ near weak inversion for g_m
+XMBB QNB VQREF QT QT sg13_lv_pmos w=64u l=0.5u ng=8
 XMBNA QNA QNA VSS VSS sg13_lv_nmos w=4u l=0.5u
 XMBNB QNB QNB VSS VSS sg13_lv_nmos w=4u l=0.5u
 XMBNC QPD QNA VSS VSS sg13_lv_nmos w=4u l=0.5u
