@@ -12,8 +12,8 @@ Most of the figure was not ripple. The bench's operating point is taken with eve
 
 | Corner | vcn_ripple_mv | vcp_ripple_mv | vmid_ripple_mv | vcn_drift_mv | vcp_drift_mv | vmid_drift_mv |
 |---|---|---|---|---|---|---|
-| typical | 6.0 | 5.0 | 3.1 | −0.16 | −0.01 | −1.7 |
-| slow_cold | 4.2 | 4.2 | 5.7 | −0.16 | −0.04 | −2.6 |
-| fast_hot | 7.5 | 5.5 | 2.0 | −0.16 | −0.02 | −1.4 |
+| typical | 6.0 | 5.0 | 2.7 | −0.16 | −0.01 | −1.4 |
+| slow_cold | 4.2 | 4.2 | 5.1 | −0.17 | −0.04 | −2.2 |
+| fast_hot | 7.5 | 5.5 | 1.8 | −0.16 | −0.02 | −1.2 |
 
 Every rail is now under the 10 mV of the architecture plan. The mean shift of VCN and VCP with the switching current remains. At typical, VCN is 0.846 V at the frozen peak code (array_dc) and 0.755 V with the sequence running (bias_rails).
