@@ -70,7 +70,7 @@ VE7 ei7 0 pulse(0 {vdd} 6n 30p 30p 0.8033n 6.6667n)
 
 .control
 set num_threads=1
-save v(vdd) v(vcn) v(vcp) v(vmid) v(vcm) i(vdd) v(out_ip) v(out_in)
+save v(vdd) v(vcn) v(vcp) v(vmid) v(vcm) v(vbn) v(vbp) i(vdd) v(out_ip) v(out_in)
 tran 10p 114.33n 0 20p
 
 * measure ripple over three IF periods after fourteen periods of settling
@@ -95,6 +95,16 @@ meas tran vcm_avg avg v(vcm) from=94.33n to=114.33n
 meas tran vcm_max max v(vcm) from=94.33n to=114.33n
 meas tran vcm_min min v(vcm) from=94.33n to=114.33n
 meas tran idd_avg avg i(vdd) from=94.33n to=114.33n
+
+* shift of each level from the idle operating point to the running mean
+* The gate-bias networks follow VBN and VBP with a time constant of about 150 ns, so a shift here is a
+* slow drift in every whole-branch run.
+meas tran vcn_idle find v(vcn) at=0.5n
+meas tran vcp_idle find v(vcp) at=0.5n
+meas tran vbn_idle find v(vbn) at=0.5n
+meas tran vbp_idle find v(vbp) at=0.5n
+meas tran vbn_avg avg v(vbn) from=94.33n to=114.33n
+meas tran vbp_avg avg v(vbp) from=94.33n to=114.33n
 meas tran vdd_avg avg v(vdd) from=94.33n to=114.33n
 
 * print figures
@@ -118,6 +128,14 @@ echo "vmid_drift_mv = $&vmid_drift_mv"
 echo "vcn_drift_mv = $&vcn_drift_mv"
 echo "vcp_drift_mv = $&vcp_drift_mv"
 echo "power_mw = $&power_mw"
+let vcn_shift_mv = (vcn_avg - vcn_idle) * 1e3
+let vcp_shift_mv = (vcp_avg - vcp_idle) * 1e3
+let vbn_shift_mv = (vbn_avg - vbn_idle) * 1e3
+let vbp_shift_mv = (vbp_avg - vbp_idle) * 1e3
+echo "vcn_shift_mv = $&vcn_shift_mv"
+echo "vcp_shift_mv = $&vcp_shift_mv"
+echo "vbn_shift_mv = $&vbn_shift_mv"
+echo "vbp_shift_mv = $&vbp_shift_mv"
 .endc
 
 .end

@@ -21,17 +21,49 @@ XMPR2 VBP VCP RP1 VDD sg13_lv_pmos w=8u l=0.13u
 XMPR1 RP1 VBP VDD VDD sg13_lv_pmos w=3.5u l=0.13u
 
 * VCN rail
-* Six fingers of the cell's cascode over a triode device, fed 375 uA, hold VCN at the cascode's gate voltage plus about 0.2 V.
-* Switching current drawn from VCN comes out of the stack's share, so the rail sources up to 375 uA.
-XMPU VCN PREF VDD VDD sg13_lv_pmos w=20u l=1u m=6
+* Six fingers of the cell's cascode over a triode device hold VCN at the cascode's gate voltage plus
+* about 0.2 V. The mirror feeds 250 uA of the stack's 375 uA and the regulator the rest, so that the
+* cells' switching current comes from the regulator and VCN stays at its idle level when they run.
+XMPU VCN PREF VDD VDD sg13_lv_pmos w=20u l=1u m=4
 XMNA1 VCN VCN NA VSS sg13_lv_nmos w=30u l=0.13u ng=6
 XMNA2 NA VCN VSS VSS sg13_lv_nmos w=5u l=0.5u
 
+* VCN reference, one finger of the stack at 62.5 uA
+XMPUR VCNR PREF VDD VDD sg13_lv_pmos w=20u l=1u
+XMNAR1 VCNR VCNR NAR VSS sg13_lv_nmos w=5u l=0.13u
+XMNAR2 NAR VCNR VSS VSS sg13_lv_nmos w=0.84u l=0.5u
+
+* VCN regulator
+* A slow loop, because it only has to follow the cells' mean switching current. The 20 pF at the array
+* takes each edge, and CCN puts the dominant pole at the amplifier output.
+XMNCT CNT IREF VSS VSS sg13_lv_nmos w=8u l=1u $ 50 uA tail
+XMNC1 CND VCN CNT VSS sg13_lv_nmos w=10u l=0.5u ng=2
+XMNC2 CNG VCNR CNT VSS sg13_lv_nmos w=10u l=0.5u ng=2
+XMPC1 CND CND VDD VDD sg13_lv_pmos w=4u l=0.5u
+XMPC2 CNG CND VDD VDD sg13_lv_pmos w=4u l=0.5u
+XMPF VCN CNG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=4 $ 125 uA idle, up to about 0.8 mA
+XCCN VDD CNG cap_cmim w=63u l=63u $ 6 pF
+
 * VCP rail
-* Fourteen fingers of the cell's pMOS cascode under a triode device, drained by 875 uA, so that the rail sinks up to 875 uA.
-XMNS VCP IREF VSS VSS sg13_lv_nmos w=10u l=1u m=14
+* Fourteen fingers of the cell's pMOS cascode under a triode device. The mirror drains 625 uA of the
+* stack's 875 uA and the regulator the rest, so that the cells' switching current goes to the regulator.
+XMNS VCP IREF VSS VSS sg13_lv_nmos w=10u l=1u m=10
 XMPA2 PA VCP VDD VDD sg13_lv_pmos w=40u l=0.5u ng=2
 XMPA1 VCP VCP PA VDD sg13_lv_pmos w=112u l=0.13u ng=14
+
+* VCP reference, one finger of the stack at 62.5 uA
+XMNSR VCPR IREF VSS VSS sg13_lv_nmos w=10u l=1u
+XMPAR2 PAR VCPR VDD VDD sg13_lv_pmos w=2.86u l=0.5u
+XMPAR1 VCPR VCPR PAR VDD sg13_lv_pmos w=8u l=0.13u
+
+* VCP regulator, a pMOS pair because VCP sits near 0.25 V
+XMPCT CPT PREF VDD VDD sg13_lv_pmos w=20u l=1u $ 62.5 uA tail
+XMPD1 CPD VCP CPT CPT sg13_lv_pmos w=10u l=0.5u ng=2
+XMPD2 CPG VCPR CPT CPT sg13_lv_pmos w=10u l=0.5u ng=2
+XMND1 CPD CPD VSS VSS sg13_lv_nmos w=2u l=0.5u
+XMND2 CPG CPD VSS VSS sg13_lv_nmos w=2u l=0.5u
+XMNF VCP CPG VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 $ 250 uA idle, up to about 1 mA
+XCCP CPG VSS cap_cmim w=63u l=63u $ 6 pF
 
 * VMID buffer
 * A symmetric OTA compares VMID/2 with VDD/4, because at slow_cold mid-supply leaves no room for
