@@ -15,18 +15,31 @@ XMP1 SP GP VDD VDD sg13_lv_pmos w=28u l=0.13u ng=8
 * Wide for a low source-gate drop, so that the output can reach 0.78 V at slow_cold.
 XMP2 OUT CP SP VDD sg13_lv_pmos w=64u l=0.13u ng=8
 
-* enable buffers
-XMI1 ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMI2 ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+* split EN into ENB and ENT
+* ENB passes a transmission gate and ENT an inverter, so that both follow ENI by about one gate delay.
+XMI1 ENI EN VSS VSS sg13_lv_nmos w=3u l=0.13u
+XMI2 ENI EN VDD VDD sg13_lv_pmos w=6u l=0.13u
+XMT1 ENI VDD ENB VSS sg13_lv_nmos w=3u l=0.13u
+XMT2 ENI VSS ENB VDD sg13_lv_pmos w=6u l=0.13u
+* Weaker than the gate, so that ENT lands with ENB although the CN driver is the slower one.
+XMA1 ENT ENI VSS VSS sg13_lv_nmos w=1.4u l=0.13u
+XMA2 ENT ENI VDD VDD sg13_lv_pmos w=2.8u l=0.13u
+* hold ENB and ENT complementary
+XMK1 ENT ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMK2 ENT ENB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XMK3 ENB ENT VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMK4 ENB ENT VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * drive nMOS cascode gate between VCN and VSS
-* Body tied to VCN so that VCN alone sets the on level.
-XMDN1 CN ENB VCN VCN sg13_lv_pmos w=4u l=0.13u
-XMDN2 CN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* The pull-up sees only VCN of gate drive and the cascode needs most of the swing to conduct, so it is
+* strong and the pull-down weak. The ratio sets the n window equal to the p window.
+XMDN1 CN ENB VCN VCN sg13_lv_pmos w=20u l=0.13u ng=2
+XMDN2 CN ENB VSS VSS sg13_lv_nmos w=1.06u l=0.13u
 
 * drive pMOS cascode gate between VCP and VDD
-XMDP1 CP EN VCP VSS sg13_lv_nmos w=2u l=0.13u
-XMDP2 CP EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+* Strong pull-down and weak pull-up for the same reason as the CN driver.
+XMDP1 CP ENT VCP VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XMDP2 CP ENT VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
 .ends gm_cell
 
 * array: two LNTAs, each a P half and an N half of 5 + 2 cells
