@@ -33,4 +33,6 @@ With this cell, `signoff sim signoff/grovemix.toml concurrent --corner typical -
 
 The loss at typical follows the bias rails rather than the windows. While the branch runs, VCN averages 0.721 V against 0.755 V with the first cut and 0.846 V at rest, and the LNTA outputs and VMID drift by about 20 mV across the window. The added VCN sag turns into an nMOS and pMOS imbalance at the outputs. The net VCN charge per cell and cycle must therefore come down (smaller CN pull-up), or VCN must be held stiffer, before this cell is kept.
 
+A CN driver of 12 µm against 0.8 µm was tried in the same concurrent run to test this. It draws 40 fC net from VCN a cycle in place of 46 fC, VCN averages 0.739 V, and settle_mv falls to 14.2, but sbr_db (41.0) and sir_db (41.0) do not move. Something other than the VCN sag therefore holds both figures near 41 dB at typical, and it has not been found yet. The 12 µm driver gives window skews of 5.8, 10.5 and 0.6 ps at typical, slow_cold and fast_hot (gm_cell bench), so the 20 µm driver is kept.
+
 The net output charge per cycle is not zero even with equal windows (q_edges_fc of −5.6 fC at typical, −8.1 fC at slow_cold and −6.3 fC at fast_hot). Source nodes SN and SP are charged through the cascodes at turn-on and recharged by the input devices at turn-off, which leaves about the charge of a 10 ps window skew at every cycle. A p window about 10 ps wider than the n window would cancel it.
