@@ -22,9 +22,10 @@ XMPR1 RP1 VBP VDD VDD sg13_lv_pmos w=3.5u l=0.13u
 
 * VCN rail
 * Six fingers of the cell's cascode over a triode device hold VCN at the cascode's gate voltage plus
-* about 0.2 V. The mirror feeds 250 uA of the stack's 375 uA and the regulator the rest, so that the
-* cells' switching current comes from the regulator and VCN stays at its idle level when they run.
-XMPU VCN PREF VDD VDD sg13_lv_pmos w=20u l=1u m=4
+* about 0.2 V. The mirror feeds 875 uA, of which the stack takes 375 uA and a regulated bleeder the rest.
+* When the cells draw their switching current from VCN, the bleeder gives it up, so VCN stays at its
+* idle level.
+XMPU VCN PREF VDD VDD sg13_lv_pmos w=20u l=1u m=14
 XMNA1 VCN VCN NA VSS sg13_lv_nmos w=30u l=0.13u ng=6
 XMNA2 NA VCN VSS VSS sg13_lv_nmos w=5u l=0.5u
 
@@ -35,14 +36,15 @@ XMNAR2 NAR VCNR VSS VSS sg13_lv_nmos w=0.84u l=0.5u
 
 * VCN regulator
 * A slow loop, because it only has to follow the cells' mean switching current. The 20 pF at the array
-* takes each edge, and CCN puts the dominant pole at the amplifier output.
+* takes each edge, and CCN puts the dominant pole at the amplifier output. The bleeder is an nMOS, so
+* that the amplifier output stays well above the tail of its nMOS pair.
 XMNCT CNT IREF VSS VSS sg13_lv_nmos w=8u l=1u $ 50 uA tail
-XMNC1 CND VCN CNT VSS sg13_lv_nmos w=10u l=0.5u ng=2
-XMNC2 CNG VCNR CNT VSS sg13_lv_nmos w=10u l=0.5u ng=2
-XMPC1 CND CND VDD VDD sg13_lv_pmos w=4u l=0.5u
-XMPC2 CNG CND VDD VDD sg13_lv_pmos w=4u l=0.5u
-XMPF VCN CNG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=4 $ 125 uA idle, up to about 0.8 mA
-XCCN VDD CNG cap_cmim w=63u l=63u $ 6 pF
+XMNC1 CND VCN CNT VSS sg13_lv_nmos w=20u l=0.5u ng=4
+XMNC2 CNG VCNR CNT VSS sg13_lv_nmos w=20u l=0.5u ng=4
+XMPC1 CND CND VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 $ low V_SG, so that the pair keeps its V_DS at slow_cold
+XMPC2 CNG CND VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4
+XMNB VCN CNG VSS VSS sg13_lv_nmos w=16u l=1u ng=4 $ long, so that its gate sits mid-range of the amplifier output
+XCCN CNG VSS cap_cmim w=44.5u l=44.5u $ 3 pF
 
 * VCP rail
 * Fourteen fingers of the cell's pMOS cascode under a triode device. The mirror drains 625 uA of the
@@ -63,7 +65,7 @@ XMPD2 CPG VCPR CPT CPT sg13_lv_pmos w=10u l=0.5u ng=2
 XMND1 CPD CPD VSS VSS sg13_lv_nmos w=2u l=0.5u
 XMND2 CPG CPD VSS VSS sg13_lv_nmos w=2u l=0.5u
 XMNF VCP CPG VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 $ 250 uA idle, up to about 1 mA
-XCCP CPG VSS cap_cmim w=63u l=63u $ 6 pF
+XCCP CPG VSS cap_cmim w=44.5u l=44.5u $ 3 pF
 
 * VMID buffer
 * A symmetric OTA compares VMID/2 with VDD/4, because at slow_cold mid-supply leaves no room for

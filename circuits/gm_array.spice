@@ -22,8 +22,8 @@ XMI2 ENI EN VDD VDD sg13_lv_pmos w=6u l=0.13u
 XMT1 ENI VDD ENB VSS sg13_lv_nmos w=3u l=0.13u
 XMT2 ENI VSS ENB VDD sg13_lv_pmos w=6u l=0.13u
 * Weaker than the gate, so that ENT lands with ENB although the CN driver is the slower one.
-XMA1 ENT ENI VSS VSS sg13_lv_nmos w=1.4u l=0.13u
-XMA2 ENT ENI VDD VDD sg13_lv_pmos w=2.8u l=0.13u
+XMA1 ENT ENI VSS VSS sg13_lv_nmos w=1.7u l=0.13u
+XMA2 ENT ENI VDD VDD sg13_lv_pmos w=3.4u l=0.13u
 * hold ENB and ENT complementary
 XMK1 ENT ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMK2 ENT ENB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -38,8 +38,18 @@ XMDN2 CN ENB VSS VSS sg13_lv_nmos w=1.06u l=0.13u
 
 * drive pMOS cascode gate between VCP and VDD
 * Strong pull-down and weak pull-up for the same reason as the CN driver.
-XMDP1 CP ENT VCP VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XMDP2 CP ENT VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XMDP1 CP ENT VCP VSS sg13_lv_nmos w=7u l=0.13u ng=2
+XMDP2 CP ENT VDD VDD sg13_lv_pmos w=1.7u l=0.13u ng=2
+
+* gate charge compensation
+* Each turn-on releases about 4.7 fC into GN and takes about 4.3 fC from GP, as the input devices leave
+* triode. These dummies take the charge back on the same edges, so that GN and GP do not shift by the
+* mean charge of the running cells and recover through the 10 kohm gate bias for 150 ns. The nMOS dummy
+* has an inverter of its own, so that it loads neither driver path.
+XMCI1 ENC EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMCI2 ENC EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMCN ENC GN ENC VSS sg13_lv_nmos w=3u l=0.13u $ sized in the whole array at typical
+XMCP EN GP EN VDD sg13_lv_pmos w=5u l=0.13u $ same
 .ends gm_cell
 
 * array: two LNTAs, each a P half and an N half of 5 + 2 cells
