@@ -71,6 +71,12 @@ corner-samples: all
 	-$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml concurrent --corner slow_cold,fast_hot --samples 8
 	$(PYTHON) -m grovemix.record samples doc/results/corner_samples.md
 
+# shortest bench of each block at the crossed corners, recorded in doc/results
+crossed: all
+	@mkdir -p doc/results
+	-$(SIGNOFF) sim -j $(CORES) benches/crossed.toml tia_start tia_loop lo_phases bias_rails array_dc gm_cell --samples 0
+	$(PYTHON) -m grovemix.record crossed doc/results/crossed.md
+
 # I/Q balance of array, LO and TIAs in 8 mismatch samples at typical and slow_cold, recorded in doc/results
 mismatch-blocks: all
 	@mkdir -p doc/results

@@ -108,7 +108,64 @@ def samples(target):
     return lines
 
 
-RECORDS = {"startup": startup, "reltol": reltol, "window": window, "samples": samples}
+CROSSINGS = {
+    "ss_low_hot": "ss, 1.08 V, 85 °C, rsil and MIM wcs",
+    "ff_low_hot": "ff, 1.08 V, 85 °C, rsil wcs, MIM bcs",
+    "ff_low_cold": "ff, 1.08 V, −40 °C, rsil and MIM bcs",
+    "slow_cold_passives": "ss, 1.08 V, −40 °C, rsil wcs, MIM bcs",
+}
+CROSSED_FIGURES = {
+    "tia_start": [("settle_ns", "TIA start-up (ns)", "≤ 50"), ("vcm_v", "VCM (V)", "")],
+    "tia_loop": [("pm_deg", "TIA phase margin (deg)", "≥ 55"), ("cm_pm_deg", "TIA CM phase margin (deg)", "≥ 45"),
+                 ("lg_10mhz_db", "TIA loop gain at 10 MHz (dB)", "≥ 20"), ("r_on_ohm", "mixer R_on (Ω)", "≤ 50")],
+    "lo_phases": [("edge_ps", "LO edge (ps)", "≤ 60"), ("gap_ps", "LO gap (ps)", "0 to 50"), ("skew_ps", "LO rise skew (ps)", "≤ 2")],
+    "bias_rails": [("vcn_ripple_mv", "VCN ripple (mV)", "≤ 10"), ("vcp_ripple_mv", "VCP ripple (mV)", "≤ 10"),
+                   ("vmid_ripple_mv", "VMID ripple (mV)", "≤ 10"), ("vbn_shift_mv", "VBN shift, idle to running (mV)", ""),
+                   ("vbp_shift_mv", "VBP shift, idle to running (mV)", "")],
+    "array_dc": [("gm_pk_ms", "G_m,pk (mS)", ""), ("imbalance_pct", "n/p imbalance (%)", "within ±3"),
+                 ("out_ip_v", "LNTA output at peak code (V)", "0.3 to 0.78"), ("cin_pf", "RF load (pF)", "≤ 3")],
+    "gm_cell": [("window_skew_ps", "n/p window skew (ps)", "≤ 4"), ("narrowing_ps", "window narrowing (ps)", ""),
+                ("ton_n_ps", "turn-on, nMOS (ps)", ""), ("toff_n_ps", "turn-off, nMOS (ps)", "")],
+}
+
+
+def printed(log, name):
+    """The last value that a deck printed as 'name = number' in its run log."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not found:
+        return None
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SystemExit(f"{name} = {found[-1]} is not a number")
+
+
+def crossed(target):
+    lines = ["# Blocks at crossed corners", "",
+             "Each block's shortest bench was run once at the crossings of process, supply, temperature and",
+             "passives that the specification's ranges allow, outside CI. The corners are defined in",
+             "benches/crossed.toml, and the run is `make crossed` (schematic netlists, nominal devices). The aims",
+             "are the specification's limits where a row exists and the plan's budgets otherwise. A dash marks a",
+             "run that printed no such figure.", "",
+             "| Figure | Aim | " + " | ".join(CROSSINGS.values()) + " |", "|---|---|" + "---|" * len(CROSSINGS)]
+    missing = []
+    for bench, wanted in CROSSED_FIGURES.items():
+        logs = {}
+        for corner in CROSSINGS:
+            path = RUNS / f"crossed.sim.{'+'.join(CROSSED_FIGURES)}/spec/{bench}/{corner}/run.log"
+            if not path.is_file():
+                raise SystemExit(f"{path} is missing: the run did not finish")
+            logs[corner] = path.read_text(errors="replace")
+        for name, label, aim in wanted:
+            values = [printed(logs[corner], name) for corner in CROSSINGS]
+            missing += [f"{bench}.{name} at {corner}" for corner, value in zip(CROSSINGS, values) if value is None]
+            lines.append(f"| {label} | {aim} | " + " | ".join("–" if value is None else f"{value:.4g}" for value in values) + " |")
+    if missing:
+        lines += ["", f"These runs printed no figure: {'; '.join(missing)}."]
+    return lines
+
+
+RECORDS = {"startup": startup, "reltol": reltol, "window": window, "samples": samples, "crossed": crossed}
 
 
 def main(argv):

@@ -100,10 +100,13 @@ writes no check of its own for what `signoff` judges. Only a run of `signoff run
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the open list in
 `signoff/pending`.
 
-On a fresh machine, one command installs what is missing, builds the sequencer views and runs the whole
-branch at the typical corner, printing the results table:
+On a fresh machine, one command installs what is missing, builds the sequencer views and runs the three
+whole-branch benches at the typical corner with nominal devices (no mismatch samples), printing the
+results table:
 
     scripts/branch
+
+It exits 0 when every row that it runs is met or listed in `signoff/pending`, and names any open row.
 
 and one command does the same set-up and runs the tests, first the unit tests of the measurement code,
 then `signoff run` on every configuration in `signoff/`:
@@ -117,8 +120,12 @@ While you design, run one bench at one corner, for example
 |---|---|
 | `make` | compiles the sequencer for d_cosim and synthesizes it onto the kit's cells for the power run |
 | `make test` | unit tests, then `signoff run` on each configuration |
-| `make branch` | gain, concurrent and folding benches at typical, with the results table |
+| `make branch` | gain, concurrent and folding benches at typical with nominal devices, with the results table |
 | `make blocks` | lo_phases, array_dc and bias_rails at slow_cold and fast_hot |
+| `make crossed` | each block's shortest bench at four crossed corners, recorded in doc/results/crossed.md |
+| `make mismatch-blocks` | array, LO and TIA balance in 8 mismatch samples at typical and slow_cold, recorded in doc/results/mismatch.md |
+| `make corner-samples` | concurrent bench in the 8 mismatch samples at slow_cold and fast_hot, recorded in doc/results/corner_samples.md |
+| `make window` | concurrent figures in a window that starts 50 ns later, recorded in doc/results/window.md |
 | `make startup` | whole branch from a supply ramp, recorded in doc/results/startup.md |
 | `make reltol` | concurrent bench at a tenfold tighter reltol, recorded in doc/results/reltol.md |
 | `make freeze-exit` | sequencer testbench that leaves freeze while test_code moves |
@@ -130,25 +137,30 @@ of −40 dBm available each, feed the 1.4 GHz differential clock and the 1.2 GHz
 50 Ω with 30 ps edges, take IREF from a current source with 1 MΩ in parallel, and load every output
 with 100 fF. The sequencer runs as its RTL in ngspice's d_cosim (Icarus), and its eight outputs reach
 the array through kit buffer cells (sg13g2_buf_4). Each run starts from a converged operating point
-with the TIA outputs set by `.nodeset` and the divider state by `.ic`, settles for 50 ns, and then
+with the TIA outputs set by `.nodeset` and the divider state by `.ic` (and 10 GΩ from every node to
+ground, so that the operating point converges with the divider held), settles for 50 ns, and then
 measures over a 100 ns window that holds whole cycles of every tone and clock. It prints `settle_mv`,
 the largest drift across the window of a TIA output common mode, an LNTA output or a bias rail.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
 | gain (command) | 560 and 860 MHz, and a short run of the kit-cell sequencer for its power | cg_low_db, cg_high_db, cg_flatness_db, power_mw |
-| concurrent | 560 and 870 MHz | sbr_db, sir_db |
+| concurrent | 560 and 870 MHz | sbr_db, sir_db, spur_db |
+| concurrent_late | the concurrent bench, 50 ns longer | its figures in the usual window and in one 50 ns later |
 | folding | 560 and 660 MHz | fold_650_db |
 | tia_loop | one TIA with its input network and loads, loop broken by double injection | pm_deg, cm_pm_deg |
 | tia_start | one TIA from outputs at VDD and from a 10 ns supply ramp | settle_ns |
 | freeze_exit (command) | Icarus testbench of the sequencer | freeze_exit_errors |
-| lo_phases, array_dc, bias_rails | block benches, held to no row | LO edges and gaps, array levels and G_m, rail ripple |
+| lo_phases, array_dc, bias_rails, gm_cell | block benches, held to no row | LO edges and gaps, array levels and G_m, rail ripple and shift, cell switching times and charge |
+| array, lo_skew, tia_gain | block benches for the mismatch samples | I/Q gain and phase error of the array, LO and TIAs, and the sideband rejection each allows |
 
 The measurement code is in `grovemix/measure.py`. A conversion gain is the amplitude of the real
 combined output at the offset over the RF node's amplitude at the tone. The sideband rejection of a
 carrier is its own output over its leak into the other carrier's output, both bins of the leak added
 in power, at the same baseband frequency, and `sbr_db` is the worse carrier. `sir_db` is the worse
-output's carrier over the largest other bin within ±25 MHz, DC excluded.
+output's carrier over the largest other bin within ±25 MHz, DC excluded. `spur_db` is the worse output's
+carrier over the largest bin within ±60 MHz that holds no carrier, with DC, the carrier and the other
+carrier's two leak bins left out.
 
 ## Open items
 
