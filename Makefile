@@ -68,7 +68,8 @@ window: all
 # concurrent bench in the mismatch samples at the extreme corners, recorded in doc/results
 corner-samples: all
 	@mkdir -p doc/results
-	-$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml concurrent --corner slow_cold,fast_hot --samples 8
+	-$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml concurrent --corner slow_cold --samples 8 --out build/signoff/samples_slow_cold
+	-$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml concurrent --corner fast_hot --samples 8 --out build/signoff/samples_fast_hot
 	$(PYTHON) -m grovemix.record samples doc/results/corner_samples.md
 
 # shortest bench of each block at the crossed corners, recorded in doc/results

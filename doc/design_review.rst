@@ -151,3 +151,123 @@ Where a covering run names a part that is not built yet, the fault is also liste
        then held. Leaving freeze no longer samples test_code.
      - ``freeze_exit`` row (Icarus testbench that moves test_code bit by bit while the
        synchronizer still holds freeze; it reports 24 errors with the earlier load rule).
+
+Review of the first transistor-level cut
+----------------------------------------
+
+The landed first cut was reviewed by rerunning its benches on a fresh clone, by running its block
+benches at crossed corners and by a waveform diagnosis of the whole branch at slow_cold (C1 to C7), and
+by a reading of the as-built circuits with hand calculations (C8 to C13). The repairs were made in the
+circuits named below, and two further faults (N1, N2) were found while they were made. Every figure in
+this table is from the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The main command ran the eight mismatch samples as well (11 transients) and exited 2 on the
+       unmeasured model_agreement row, so it never printed its table.
+     - ``scripts/typical`` (``make branch``) runs gain, concurrent and folding at typical with
+       ``--samples 0``, prints the table, and exits 0 only when every missed row is listed in
+       ``signoff/pending``. Stretch rows gate nothing.
+     - The README's main command on a fresh clone.
+   * - C2
+     - high
+     - tia_loop, tia_start and lo_phases took VCM from a divider. The bias block's VCM (62.5 µA
+       into rsil) spread from 0.178 to 0.395 V, and with it tia_start took 110.8 ns at slow_cold.
+     - VCM is half the source voltage of a replica of one mixer switch finger with its gate at
+       VDD, so it tracks the switch threshold and the supply (0.20 to 0.39 V). The TIA's mirrors,
+       CMFB load and compensation were resized for that range. Every block bench instantiates the
+       bias block.
+     - ``tia_startup``, ``tia_stability`` and ``tia_cm_stability`` rows, now on the bias block.
+   * - C3
+     - high
+     - At ss, 1.08 V, 85 °C tia_start took 68.9 ns, the TIA and CMFB tails left saturation, the
+       loop gain at 10 MHz was 17.2 dB and the mixer R_on reached 71 Ω.
+     - The VCM generator and the TIA resizing of C2. At that crossing tia_start now settles in
+       TBD_C3_SETTLE ns, the loop gain is TBD_C3_LG dB and R_on is TBD_C3_RON Ω.
+     - ``make crossed`` (doc/results/crossed.md).
+   * - C4, C8
+     - high
+     - At slow_cold sbr_db moved with the window (36.2 to 39.5 dB). The bias drifted 20 to 30 mV per
+       100 ns through the window, because the operating point is taken with every cell off.
+     - Two causes were found. The switching current of the cascode gates pulled VCN down by 92 mV
+       and VCP up by 70 mV, which moved the bias replicas and with them GN and GP, through 10 kΩ
+       and about 17 pF. VCN and VCP are now regulated to their idle levels. The input devices'
+       gate charge (about 4.7 fC a turn-on) is taken back by a dummy device on each input in every
+       cell. See the failure note on the bias drift.
+     - ``bias_rails`` (``vbn_shift_mv``, ``vbp_shift_mv``); ``make window``
+       (doc/results/window.md); the ``settle`` rows.
+   * - C4, C9
+     - high
+     - A spur at −50 MHz of z1 was twice the carrier at slow_cold. CP was switched from EN and CN
+       one inverter later, so the n and p on-windows differed and left a net charge at every edge,
+       whose 750 MHz content the LO converts to 50 MHz.
+     - Both cascode drivers now start from one node through a phase splitter (a transmission gate
+       to the CN driver, an inverter to the CP driver), with strong turn-on and weak turn-off
+       devices. The windows agree within TBD_C9_SKEW ps at the three corners. The largest
+       baseband spur is printed as ``spur_db`` and held by a project row.
+     - ``gm_cell`` bench; ``baseband_spur`` row.
+   * - C5
+     - medium
+     - fold_650 rested on a null of the ninth harmonic made by 234 ps of window narrowing at
+       typical, and fell to 17.9 dB at slow_cold, where the narrowing was 419 ps.
+     - The cell of C9 turns on and off within a few picoseconds of each other. Narrowing is now
+       TBD_C5_NARROW ps at the three corners, so the folding sits near the staircase's own 19 dB.
+     - ``fold_650`` row at every corner; ``gm_cell`` bench.
+   * - C6
+     - medium
+     - The whole-branch operating point needed source stepping at every corner and the transient
+       fallback at slow_cold.
+     - The cause is the divider held by ``.ic``. Without it gmin stepping converges, but onto the
+       latches' metastable point. Held, the clocked inverters' stacked nodes sit between two off
+       devices, set by leakage alone. The whole-branch decks add 10 GΩ from every node to ground
+       (``gshunt``), after which the operating point converged by TBD_C6_OP.
+     - The run logs of the whole-branch benches.
+   * - C7
+     - medium
+     - cg at slow_cold was 20.6 dB, 0.6 dB over the limit before any extracted wiring.
+     - The narrowed windows of C5 cost gain at slow_cold. With the cell of C9, cg at slow_cold is
+       TBD_C7_CG dB.
+     - ``cg_low`` and ``cg_high`` rows.
+   * - C10, C11
+     - high, medium
+     - Magic writes each finger as a device, and its extracted MOS drop part of the gate
+       overlap.
+     - Taken up with the drawn array.
+     - Drawn array (later part); listed in ``signoff/pending``.
+   * - C12
+     - medium
+     - At ss the TIA needs VCM of at least about 0.22 V and the mixer R_on of at most 50 Ω needs
+       VCM below about 0.25 to 0.27 V, while IREF into rsil spread VCM over 0.17 to 0.34 V.
+     - The VCM generator of C2. The CMFB keeps TBD_C12_CMPM degrees of margin at fast_hot.
+     - ``tia_startup`` and ``tia_cm_stability`` rows; ``make crossed``.
+   * - C13
+     - high
+     - At slow_cold two of the eight mismatch samples (28.9 and 29.2 dB) missed the 30 dB that the
+       specification sets in every sample at every corner, and CI samples at typical only.
+     - ``make corner-samples`` runs the concurrent bench in the eight samples at slow_cold and at
+       fast_hot. TBD_C13_RESULT
+     - doc/results/corner_samples.md; ``signoff/pending``.
+   * - N1
+     - high
+     - The LO generator alone, in eight samples, shows a quadrature σ of 4.9 to 5.6 ps at typical
+       and 6.2 to 8.5 ps at slow_cold, against the plan's 2.3 ps, and its pulse widths add a gain
+       error. At 3σ it allows about 30 dB at slow_cold by itself.
+     - Not fixed. Widening the divider, NOR and first buffer stages fourfold cost 2.3 mW, left σ at
+       4.3 to 4.6 ps at typical and stopped the divider at slow_cold, so it was not kept.
+     - ``make mismatch-blocks`` (doc/results/mismatch.md); ``signoff/pending``.
+   * - N2
+     - medium
+     - The faster cell drivers moved more charge through the rails, and a first run of the whole
+       branch with them at typical gave sbr_db of 41.0 dB and sir_db of 40.9 dB, against 48.7 and
+       51.9 dB with the first cut, with VCN 125 mV below its idle level.
+     - The regulated rails of C4 and C8.
+     - ``concurrent`` rows at every corner.

@@ -95,7 +95,7 @@ def samples(target):
     for seed in range(1, SAMPLES + 1):
         row = [str(seed)]
         for corner in ("slow_cold", "fast_hot"):
-            found = figures(RUNS / f"grovemix.sim.concurrent/spec/concurrent/{corner}_sample_{seed}/post.log")
+            found = figures(RUNS / f"samples_{corner}/spec/concurrent/{corner}_sample_{seed}/post.log")
             row += [f"{found['sbr_db']:.2f}", f"{found['spur_db']:.2f}"]
             if found["sbr_db"] < SBR_LIMIT_DB:
                 misses.append(f"sample {seed} at {corner} ({found['sbr_db']:.2f} dB)")
