@@ -47,8 +47,8 @@ XMNB VCN CNG VSS VSS sg13_lv_nmos w=16u l=1u ng=4 $ long, so that its gate sits 
 XCCN CNG VSS cap_cmim w=44.5u l=44.5u $ 3 pF
 
 * VCP rail
-* Fourteen fingers of the cell's pMOS cascode under a triode device. The mirror drains 625 uA of the
-* stack's 875 uA and the regulator the rest, so that the cells' switching current goes to the regulator.
+* Fourteen fingers of the cell's pMOS cascode under a triode device. The mirror drains 625 uA and the
+* regulated sink the rest, so that the cells' switching current goes to the sink and not the stack.
 XMNS VCP IREF VSS VSS sg13_lv_nmos w=10u l=1u m=10
 XMPA2 PA VCP VDD VDD sg13_lv_pmos w=40u l=0.5u ng=2
 XMPA1 VCP VCP PA VDD sg13_lv_pmos w=112u l=0.13u ng=14
@@ -64,7 +64,7 @@ XMPD1 CPD VCP CPT CPT sg13_lv_pmos w=10u l=0.5u ng=2
 XMPD2 CPG VCPR CPT CPT sg13_lv_pmos w=10u l=0.5u ng=2
 XMND1 CPD CPD VSS VSS sg13_lv_nmos w=2u l=0.5u
 XMND2 CPG CPD VSS VSS sg13_lv_nmos w=2u l=0.5u
-XMNF VCP CPG VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 $ 250 uA idle, up to about 1 mA
+XMNF VCP CPG VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 $ about 130 uA idle
 XCCP CPG VSS cap_cmim w=44.5u l=44.5u $ 3 pF
 
 * VMID buffer

@@ -192,7 +192,8 @@ this table is from the schematic netlists.
      - At ss, 1.08 V, 85 °C tia_start took 68.9 ns, the TIA and CMFB tails left saturation, the
        loop gain at 10 MHz was 17.2 dB and the mixer R_on reached 71 Ω.
      - The VCM generator and the TIA resizing of C2. At that crossing tia_start now settles in
-       TBD_C3_SETTLE ns, the loop gain is TBD_C3_LG dB and R_on is TBD_C3_RON Ω.
+       45.4 ns, the loop gain is 20.3 dB and R_on is 41.7 Ω. G_m,pk there is 57.9 mS, and the
+       whole branch was not run at that crossing.
      - ``make crossed`` (doc/results/crossed.md).
    * - C4, C8
      - high
@@ -212,7 +213,8 @@ this table is from the schematic netlists.
        whose 750 MHz content the LO converts to 50 MHz.
      - Both cascode drivers now start from one node through a phase splitter (a transmission gate
        to the CN driver, an inverter to the CP driver), with strong turn-on and weak turn-off
-       devices. The windows agree within TBD_C9_SKEW ps at the three corners. The largest
+       devices. The windows agree within 6.4 ps at the three corners (5.1, 3.2 and 6.4 ps at typical, slow_cold and
+       fast_hot). The largest
        baseband spur is printed as ``spur_db`` and held by a project row.
      - ``gm_cell`` bench; ``baseband_spur`` row.
    * - C5
@@ -220,7 +222,7 @@ this table is from the schematic netlists.
      - fold_650 rested on a null of the ninth harmonic made by 234 ps of window narrowing at
        typical, and fell to 17.9 dB at slow_cold, where the narrowing was 419 ps.
      - The cell of C9 turns on and off within a few picoseconds of each other. Narrowing is now
-       TBD_C5_NARROW ps at the three corners, so the folding sits near the staircase's own 19 dB.
+       1.7, 3.1 and −0.2 ps at typical, slow_cold and fast_hot, so the folding sits near the staircase's own 19 dB.
      - ``fold_650`` row at every corner; ``gm_cell`` bench.
    * - C6
      - medium
@@ -229,13 +231,14 @@ this table is from the schematic netlists.
      - The cause is the divider held by ``.ic``. Without it gmin stepping converges, but onto the
        latches' metastable point. Held, the clocked inverters' stacked nodes sit between two off
        devices, set by leakage alone. The whole-branch decks add 10 GΩ from every node to ground
-       (``gshunt``), after which the operating point converged by TBD_C6_OP.
+       (``gshunt``), after which the operating point converged by gmin stepping at typical and fast_hot and by
+       source stepping at slow_cold and in seven of its eight samples, with no transient fallback.
      - The run logs of the whole-branch benches.
    * - C7
      - medium
      - cg at slow_cold was 20.6 dB, 0.6 dB over the limit before any extracted wiring.
      - The narrowed windows of C5 cost gain at slow_cold. With the cell of C9, cg at slow_cold is
-       TBD_C7_CG dB.
+       23.8 dB (550 MHz carrier) and 24.0 dB (850 MHz carrier).
      - ``cg_low`` and ``cg_high`` rows.
    * - C10, C11
      - high, medium
@@ -247,7 +250,7 @@ this table is from the schematic netlists.
      - medium
      - At ss the TIA needs VCM of at least about 0.22 V and the mixer R_on of at most 50 Ω needs
        VCM below about 0.25 to 0.27 V, while IREF into rsil spread VCM over 0.17 to 0.34 V.
-     - The VCM generator of C2. The CMFB keeps TBD_C12_CMPM degrees of margin at fast_hot.
+     - The VCM generator of C2. The CMFB keeps 55.4 degrees of margin at fast_hot.
      - ``tia_startup`` and ``tia_cm_stability`` rows; ``make crossed``.
    * - C13
      - high

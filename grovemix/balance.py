@@ -2,13 +2,13 @@
 
 import cmath
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .measure import MeasureError
+from .post import report
 
 CODES = 8
 
@@ -176,18 +176,7 @@ def figures(bench, folder):
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 -m grovemix.balance array|tia_gain|lo_skew (in a run folder given by SIGNOFF_DIR)")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("SIGNOFF_DIR is not set")
-    print(f"reading the {argv[1]} run in {folder}")
-    try:
-        found = figures(argv[1], folder)
-    except MeasureError as error:
-        raise SystemExit(f"post script failed: {error}") from None
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    report(argv, figures, "grovemix.balance", "array|tia_gain|lo_skew")
 
 
 if __name__ == "__main__":

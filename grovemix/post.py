@@ -37,19 +37,24 @@ def window_shift_figures(table):
     return found
 
 
-def main(argv):
+def report(argv, figures_of, module, benches):
+    """Print the figures of the run folder that SIGNOFF_DIR names, as 'name = number' lines."""
     if len(argv) != 2:
-        raise SystemExit("usage: python3 -m grovemix.post BENCH (in a run folder given by SIGNOFF_DIR)")
+        raise SystemExit(f"usage: python3 -m {module} {benches} (in a run folder given by SIGNOFF_DIR)")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set")
     print(f"reading the {argv[1]} run in {folder}")
     try:
-        found = figures(argv[1], folder)
+        found = figures_of(argv[1], folder)
     except MeasureError as error:
         raise SystemExit(f"post script failed: {error}") from None
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    report(argv, figures, "grovemix.post", "BENCH")
 
 
 if __name__ == "__main__":

@@ -45,52 +45,59 @@ EN6 = Q_N_A and EN7 = Q_N_B, where group A is five cells and group B two cells o
 ## Results
 
 Every figure below comes from the schematic netlists (no layout is drawn yet), from the run of
-`signoff run signoff/grovemix.toml` that `.ci/run` made on a clean clone of this version. The mismatch column holds the
-worst of eight fixed-seed samples at the typical corner.
+`signoff run signoff/grovemix.toml` that `.ci/run` made on a clean clone of this version. The mismatch
+column holds the worst of eight fixed-seed samples at the typical corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Bench |
 |---|---|---|---|---|---|---|
-| Conversion gain, 550 MHz carrier | ≥ 20 dB | 26.1 | 20.6 | 29.2 | | gain |
-| Conversion gain, 850 MHz carrier | ≥ 20 dB | 26.2 | 20.7 | 29.3 | | gain |
-| Gain flatness between the carriers | ≤ 2 dB | 0.07 | 0.12 | 0.15 | | gain |
-| Sideband rejection, worse carrier | ≥ 30 dB | 48.7 | 37.8 | 48.6 | 33.0 | concurrent |
-| Folding of a 650 MHz tone | ≥ 16 dB | 36.5 | 17.9 | 26.9 | | folding |
-| Power with both clocks running | ≤ 23 mW | 17.8 | | | | gain |
-| Carrier over other in-band tones | ≥ 20 dB | 51.9 | 39.0 | 48.4 | | concurrent |
-| TIA differential phase margin | ≥ 55° | 71.8 | 65.9 | 76.2 | | tia_loop |
-| TIA common-mode phase margin | ≥ 45° | 54.5 | 56.9 | 52.2 | | tia_loop |
-| TIA start-up, later of two starts | ≤ 50 ns | 34.4 | 41.3 | 34.1 | | tia_start |
+| Conversion gain, 550 MHz carrier | ≥ 20 dB | 27.5 | 23.8 | 30.0 | | gain |
+| Conversion gain, 850 MHz carrier | ≥ 20 dB | 27.6 | 24.0 | 30.1 | | gain |
+| Gain flatness between the carriers | ≤ 2 dB | 0.17 | 0.19 | 0.15 | | gain |
+| Sideband rejection, worse carrier | ≥ 30 dB | 44.3 | 47.7 | 44.0 | 38.9 | concurrent |
+| Folding of a 650 MHz tone | ≥ 16 dB | 19.6 | 20.9 | 19.3 | | folding |
+| Power with both clocks running | ≤ 23 mW | 21.1 | | | | gain |
+| Carrier over other in-band tones | ≥ 20 dB | 45.5 | 50.3 | 45.1 | | concurrent |
+| Largest baseband spur below the carrier (project row) | ≥ 30 dB | 20.4 | 13.2 | 18.3 | | concurrent |
+| TIA differential phase margin | ≥ 55° | 60.4 | 60.3 | 60.2 | | tia_loop |
+| TIA common-mode phase margin | ≥ 45° | 64.7 | 71.8 | 55.4 | | tia_loop |
+| TIA start-up, later of two starts | ≤ 50 ns | 42.1 | 40.9 | 42.8 | | tia_start |
 | Sequencer codes out of order after freeze | 0 | 0 | | | | freeze_exit |
 | Noise figure (model) | ≤ 8.5 dB | not built | | | | model |
 | Model less transistors, conversion gain | ≤ 1 dB | not built | | | | gain |
 | Sequencer testbench, reset, routing and slack | 0, 0, 0, ≥ 0 ns | not built | | | | sequencer, flow |
 
-The stretch rows are printed and gate nothing: the sideband rejection misses 39 dB at slow_cold and in
-four of the eight samples. The power of 17.8 mW is 17.2 mW of the branch and 0.6 mW of the sequencer,
+The stretch rows are printed and gate nothing: the sideband rejection misses 39 dB in one of
+the eight typical samples (38.9 dB). The power of 21.1 mW is 20.4 mW of the branch and 0.6 mW of the sequencer,
 taken from a short run of its netlist on the PDK's standard cells at the same corner and clock. The
-folding rejection at typical is well above the 19.1 dB of an ideal eight-step staircase. A one-cell
-transient shows the cell turning on in about 300 ps and off in about 100 ps, and a hand calculation
-shows that windows narrowed by about 200 ps cancel most of the ninth harmonic. That cause is not yet
-confirmed by a separate run, and the margin over the limit falls to 1.9 dB at slow_cold. At slow_cold
-the concurrent and folding benches reach their operating point only through ngspice's transient
-fallback; the divider state is held by `.ic` there and `settle_mv` reads 4.7 mV, and the point is an
-open item.
+folding rejection now sits near the 19.1 dB of an ideal eight-step staircase at every corner, because
+each cell turns on and off within a few picoseconds of the same delay (the gm_cell bench and the
+failure note on the cell's cascode drive). The baseband spur row is open: a product of the sequence
+at −50 MHz of the 550 MHz carrier's output stays 13 to 20 dB below the carrier, and its source is not
+found yet.
 
-Two longer runs are recorded apart from CI. From a 10 ns supply ramp at typical (`make startup`, run
-at reltol 1e-3), VMID and the LNTA outputs are still moving by 15 to 24 mV per 100 ns after 1 µs, because VMID's shunt
-is weak; doc/results/startup.md has every node, and the VMID buffer is an open item. The sideband
-rejection at typical moves by less than 1 dB when reltol is made ten times tighter than the configured
-3e-4 (`make reltol`, doc/results/reltol.md).
+Each whole-branch run prints `settle_mv`, the largest drift across its window. Its figures are trusted
+to about 1 dB while `settle_mv` stays near the 13 mV that `make window` saw: there, moving the window
+50 ns later moved sbr_db by −0.13 dB at typical (settle_mv 12.6) and by +1.08 dB at slow_cold
+(settle_mv 13.9), which is just outside the 1 dB bound, so the bias settling is an open item. The
+operating point now converges by gmin stepping at typical and fast_hot and by source stepping at
+slow_cold, with no transient fallback, because the whole-branch decks give every node 10 GΩ to ground.
+
+Recorded runs apart from CI are in doc/results. `make crossed` ran the block benches at four crossed
+corners (crossed.md), where every TIA row and the mixer R_on hold. `make mismatch-blocks` (mismatch.md)
+breaks the mismatch down by block on the first-cut circuits and shows the LO generator's quadrature
+spread as the largest. The samples at slow_cold and fast_hot are in corner_samples.md. startup.md and
+reltol.md are from the first cut and were not rerun on this version.
 
 ## Run times
 
-The longest whole-branch run is the gain bench at fast_hot, which took 802 CPU-seconds (13.4
-CPU-minutes, including the 9 ns run of the kit-cell sequencer) at the configured reltol of 3e-4. That
-misses the 6 CPU-minute aim by 7.4 minutes, a factor of 2.2; at reltol 1e-3 it took 528 CPU-seconds,
-but the tighter tolerance is what keeps the reltol check within 1 dB. `.ci/run` on a clean clone
-took 34 minutes of wall time (208 CPU-minutes) on 8 cores with an empty HOME, 4 minutes over the
-30-minute aim. The seventeen long runs go in three waves of up to eight, and the last wave holds one
-run.
+A whole-branch run now costs about twice what the first cut's did, because each unit cell grew from 10
+to 22 devices. Read from the process table during the CI run, the folding and gain benches at fast_hot took
+about 20 to 25 CPU-minutes each and the concurrent bench about 18 to 20, against the 6 CPU-minute aim, so the
+whole-branch benches allow 60 minutes a run. A print step of 50 ps in place of 20 ps brought no gain
+(718 against 674 CPU-seconds on the first cut, whose time steps are set by its edges). `.ci/run` on a
+clean clone took 72.6 minutes of wall time and 344.5 CPU-minutes with an empty HOME on 8 cores, while
+up to nine other simulations of the crossed-corner and mismatch targets shared the same cores, so
+the wall time is longer than CI alone would take. The run time is an open item in `signoff/pending`.
 
 ## Running it
 

@@ -28,10 +28,29 @@ The drivers add no load to GN or GP. The array_dc bench reads 2.87 pF on the RF 
 
 Each turn-on still releases about 4.7 fC into GN and −4.3 fC into GP (typical), because the input devices leave triode. The drivers do not change this.
 
-## Whole branch
-With this cell, `signoff sim signoff/grovemix.toml concurrent --corner typical --samples 0` gives sbr_db = 40.96, sir_db = 40.92 and settle_mv = 20.1, against 48.7, 51.9 and 8.3 for the first cut. `signoff sim signoff/grovemix.toml folding --corner slow_cold --samples 0` gives fold_650_db = 23.5 (17.9 before) with settle_mv = 40.6. Both runs are schematic.
+## Rebalance on the regulated rails
 
-The loss at typical follows the bias rails rather than the windows. While the branch runs, VCN averages 0.721 V against 0.755 V with the first cut and 0.846 V at rest, and the LNTA outputs and VMID drift by about 20 mV across the window. The added VCN sag turns into an nMOS and pMOS imbalance at the outputs. The net VCN charge per cell and cycle must therefore come down (smaller CN pull-up), or VCN must be held stiffer, before this cell is kept.
+Once VCN and VCP were regulated to their idle levels (see the note on the bias drift), the driver
+balance above no longer held, because it had been set with the rails sagging under the switching
+current. The p window came out 11.7 ps narrower than the n window at typical and 24.6 ps at slow_cold.
+The inverter to ENT was widened to 1.7 µm and 3.4 µm, the CP pull-down to 7 µm and the CP pull-up
+narrowed to 1.7 µm, and the gate-charge dummies were added. The gm_cell bench then gives the figures
+below (`signoff sim` of the gm_cell bench in a configuration outside the project with these sizes,
+schematic, identical to the committed cell).
+
+| Corner | ton_n_ps | toff_n_ps | window_skew_ps | narrowing_ps | q_edges_fc |
+|---|---|---|---|---|---|
+| typical | 225.0 | 220.8 | 5.1 | 1.7 | −1.5 |
+| slow_cold | 365.6 | 364.0 | 3.2 | 3.1 | −6.2 |
+| fast_hot | 156.1 | 153.1 | 6.4 | −0.2 | −0.1 |
+
+The p window is the wider one at typical and fast_hot and the narrower one at slow_cold. The crossed
+corners with this cell are in doc/results/crossed.md.
+
+## Whole branch
+With the first version of this cell, on the unregulated rails, `signoff sim signoff/grovemix.toml concurrent --corner typical --samples 0` gives sbr_db = 40.96, sir_db = 40.92 and settle_mv = 20.1, against 48.7, 51.9 and 8.3 for the first cut. `signoff sim signoff/grovemix.toml folding --corner slow_cold --samples 0` gives fold_650_db = 23.5 (17.9 before) with settle_mv = 40.6. Both runs are schematic.
+
+The loss at typical follows the bias rails rather than the windows. While the branch runs, VCN averages 0.721 V against 0.755 V with the first cut and 0.846 V at rest, and the LNTA outputs and VMID drift by about 20 mV across the window. The added VCN sag turns into an nMOS and pMOS imbalance at the outputs. The net VCN charge per cell and cycle had to come down, or VCN had to be held stiffer, before this cell was kept. VCN and VCP are now regulated, and the whole-branch figures with the rebalanced cell are in the README.
 
 A CN driver of 12 µm against 0.8 µm was tried in the same concurrent run to test this. It draws 40 fC net from VCN a cycle in place of 46 fC, VCN averages 0.739 V, and settle_mv falls to 14.2, but sbr_db (41.0) and sir_db (41.0) do not move. Something other than the VCN sag therefore holds both figures near 41 dB at typical, and it has not been found yet. The 12 µm driver gives window skews of 5.8, 10.5 and 0.6 ps at typical, slow_cold and fast_hot (gm_cell bench), so the 20 µm driver is kept.
 
