@@ -45,8 +45,10 @@ EN6 = Q_N_A and EN7 = Q_N_B, where group A is five cells and group B two cells o
 ## Results
 
 Every figure below comes from the schematic netlists (no layout is drawn yet), from the run of
-`signoff run signoff/grovemix.toml` that `.ci/run` made on a clean clone of this version. The mismatch
-column holds the worst of eight fixed-seed samples at the typical corner.
+`signoff run signoff/grovemix.toml` that `.ci/run` made on a clean clone of commit 71efa8d. The
+commits after it change documents, comments, the wording of the open list, the results recorder and
+the shared print function of the post scripts, not the circuits, benches or configuration. The
+mismatch column holds the worst of eight fixed-seed samples at the typical corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Bench |
 |---|---|---|---|---|---|---|
@@ -85,7 +87,8 @@ slow_cold, with no transient fallback, because the whole-branch decks give every
 Recorded runs apart from CI are in doc/results. `make crossed` ran the block benches at four crossed
 corners (crossed.md), where every TIA row and the mixer R_on hold. `make mismatch-blocks` (mismatch.md)
 breaks the mismatch down by block on the first-cut circuits and shows the LO generator's quadrature
-spread as the largest. The samples at slow_cold and fast_hot are in corner_samples.md. startup.md and
+spread as the largest. The eight samples at slow_cold and at fast_hot are in corner_samples.md, and
+every one meets 30 dB (worst 34.9 dB at slow_cold and 36.6 dB at fast_hot). startup.md and
 reltol.md are from the first cut and were not rerun on this version.
 
 ## Run times

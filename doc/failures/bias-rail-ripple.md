@@ -16,4 +16,12 @@ Most of the figure was not ripple. The bench's operating point is taken with eve
 | slow_cold | 4.2 | 4.2 | 5.1 | −0.17 | −0.04 | −2.2 |
 | fast_hot | 7.5 | 5.5 | 1.8 | −0.16 | −0.02 | −1.2 |
 
-Every rail is now under the 10 mV of the architecture plan. The mean shift of VCN and VCP with the switching current remains. At typical, VCN is 0.846 V at the frozen peak code (array_dc) and 0.755 V with the sequence running (bias_rails).
+Those figures were taken with the first-cut cell. The mean shift of VCN and VCP with the switching current remained (0.846 V at the frozen peak code and 0.755 V with the sequence running, typical), and it is now removed by the rail regulators (see the note on the bias drift).
+
+With the rebalanced cell, whose drivers turn the cascodes on much faster, and the regulated rails, bias_rails (schematic) gives the figures below. The mean shift from the idle operating point is now a few millivolts on each rail and about 1 mV on VBN and VBP, but VCN ripples by more than the plan's 10 mV, because each group A edge now takes its cascode-gate charge from the 20 pF at once. This is listed in `signoff/pending`.
+
+| Corner | vcn_ripple_mv | vcp_ripple_mv | vmid_ripple_mv | vcn_shift_mv | vcp_shift_mv | vbn_shift_mv | vbp_shift_mv |
+|---|---|---|---|---|---|---|---|
+| typical | 12.7 | 7.8 | 1.4 | −8.5 | 7.5 | 0.64 | −0.72 |
+| slow_cold | 10.7 | 6.5 | 0.5 | −5.8 | 8.8 | 0.42 | −1.13 |
+| fast_hot | 14.5 | 8.3 | 1.2 | −20.2 | 8.1 | 1.41 | −0.48 |

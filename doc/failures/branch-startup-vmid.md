@@ -18,6 +18,6 @@ move the four 10 pF C_AC through R_DC, so it recovers over microseconds.
 ## Fix
 
 Not fixed in the first cut. The whole-branch benches start from a converged operating point, so their
-figures are not affected, and this start-up is recorded as it is. A VMID buffer that sinks and sources
-0.3 mA with a low output resistance, as the architecture plan asks, and a shorter gate-bias time
-constant are the candidates.
+figures are not affected, and this start-up is recorded as it is. VMID is now driven by a feedback
+buffer that sinks and sources more than 0.3 mA (see the VMID buffer note), but `make startup` has not
+been rerun on it, so doc/results/startup.md still holds the first cut's start-up.
