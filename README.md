@@ -47,8 +47,8 @@ EN6 = Q_N_A and EN7 = Q_N_B, where group A is five cells and group B two cells o
 Every figure below comes from the schematic netlists (no layout is drawn yet), from the run of
 `signoff run signoff/grovemix.toml` that `.ci/run` made on a clean clone of commit 71efa8d. The
 commits after it change documents, comments, the wording of the open list, the results recorder and
-the shared print function of the post scripts, not the circuits, benches or configuration. The
-mismatch column holds the worst of eight fixed-seed samples at the typical corner.
+the shared print function of the post scripts, but no device, bench or configuration. The mismatch
+column holds the worst of eight fixed-seed samples at the typical corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Bench |
 |---|---|---|---|---|---|---|
