@@ -1,6 +1,7 @@
 # grovemix build, tests and recorded runs
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -8,9 +9,22 @@ LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed mismatch-blocks clean freeze-exit
+.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed mismatch-blocks clean freeze-exit layout
 
-all: build/sequencer.vvp build/sequencer_cells.spice
+all: build/sequencer.vvp build/sequencer_cells.spice layout
+
+# drawn array, Magic's extraction, and the same with each device's fingers merged (the netlist signed off)
+layout: build/gds/gm_array.gds build/extracted/gm_array_merged.spice
+
+build/gds/gm_array.gds: layout/gm_array.py
+	$(PYTHON_EXE) layout/gm_array.py $@
+
+build/extracted/gm_array_magic.spice: build/gds/gm_array.gds layout/extract.toml circuits/gm_array.spice
+	$(SIGNOFF) extract layout/extract.toml gm_array
+	mv build/extracted/gm_array.spice $@
+
+build/extracted/gm_array_merged.spice: build/extracted/gm_array_magic.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 # sequencer RTL for d_cosim
 build/sequencer.vvp: rtl/sequencer.sv

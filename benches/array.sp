@@ -5,7 +5,8 @@ VDD vdd 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1meg
 
-* bias and array
+* bias and array; the bias block is not drawn, so the array's configuration takes it from its schematic
+.include ../circuits/bias.spice
 XBIAS iref vbn vbp vcn vcp vmid vcm ibt0 ibt1 ibt2 ibt3 vdd 0 bias
 XARRAY gn gp en0 en1 en2 en3 en4 en5 en6 en7 out_ip out_in out_qp out_qn vcn vcp vdd 0 gm_array
 XDCN vcn 0 cap_cmim w=115u l=115u

@@ -33,7 +33,7 @@ XMK4 ENB ENT VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 * drive nMOS cascode gate between VCN and VSS
 * The pull-up sees only VCN of gate drive and the cascode needs most of the swing to conduct, so it is
 * strong and the pull-down weak. The ratio sets the n window equal to the p window.
-XMDN1 CN ENB VCN VCN sg13_lv_pmos w=20u l=0.13u ng=2
+XMDN1 CN ENB VCN VCN sg13_lv_pmos w=20u l=0.13u ng=4
 XMDN2 CN ENB VSS VSS sg13_lv_nmos w=1.06u l=0.13u
 
 * drive pMOS cascode gate between VCP and VDD

@@ -45,12 +45,6 @@ xtia_qq BB_QQ_IP BB_QQ_IN BB_QQ_P BB_QQ_N VCM IBT3 VDD VSS tia
 * estimated wire loads of the blocks that are not drawn
 * These are plain capacitors because the PDK has no wire device. They go once a block is extracted.
 cw_rf RF VSS 50f
-cw_gn GN VSS 30f
-cw_gp GP VSS 30f
-cw_out_ip OUT_IP VSS 40f
-cw_out_in OUT_IN VSS 40f
-cw_out_qp OUT_QP VSS 40f
-cw_out_qn OUT_QN VSS 40f
 cw_mix_ip MIX_IP VSS 20f
 cw_mix_in MIX_IN VSS 20f
 cw_mix_qp MIX_QP VSS 20f
@@ -59,14 +53,6 @@ cw_lo0 LO0 VSS 10f
 cw_lo90 LO90 VSS 10f
 cw_lo180 LO180 VSS 10f
 cw_lo270 LO270 VSS 10f
-cw_en0 EN0 VSS 20f
-cw_en1 EN1 VSS 20f
-cw_en2 EN2 VSS 20f
-cw_en3 EN3 VSS 20f
-cw_en4 EN4 VSS 20f
-cw_en5 EN5 VSS 20f
-cw_en6 EN6 VSS 20f
-cw_en7 EN7 VSS 20f
 cw_ii_ip BB_II_IP VSS 20f
 cw_ii_in BB_II_IN VSS 20f
 cw_iq_ip BB_IQ_IP VSS 20f
