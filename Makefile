@@ -9,7 +9,7 @@ LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed mismatch-blocks clean freeze-exit layout
+.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed mismatch-blocks clean freeze-exit layout overlap layout-png
 
 all: build/sequencer.vvp build/sequencer_cells.spice layout
 
@@ -78,6 +78,22 @@ window: all
 	@mkdir -p doc/results
 	$(SIGNOFF) sim -j 2 signoff/grovemix.toml concurrent_late --corner typical,slow_cold --samples 0
 	$(PYTHON) -m grovemix.record window doc/results/window.md
+
+# extracted array with the gate overlap that pre_layout=0 drops put back, recorded in doc/results
+overlap: all
+	@mkdir -p doc/results
+	sed 's/pre_layout=0/pre_layout=1/' build/extracted/gm_array_merged.spice > build/extracted/gm_array_overlap.spice
+	sed 's#build/extracted/gm_array_merged.spice#build/extracted/gm_array_overlap.spice#' signoff/grovemix.toml > build/overlap.toml
+	-$(SIGNOFF) sim signoff/grovemix.toml array_dc --corner typical --samples 0 --schematic --out build/signoff/overlap_schematic
+	-$(SIGNOFF) sim signoff/grovemix.toml array_dc --corner typical --samples 0 --out build/signoff/overlap_extracted
+	-$(SIGNOFF) sim build/overlap.toml array_dc --corner typical --samples 0 --out build/signoff/overlap_restored
+	-$(SIGNOFF) sim -j 2 signoff/grovemix.toml gain concurrent --corner slow_cold --samples 0 --out build/signoff/overlap_extracted_branch & \
+	$(SIGNOFF) sim -j 2 build/overlap.toml gain concurrent --corner slow_cold --samples 0 --out build/signoff/overlap_restored_branch; wait
+	$(PYTHON) -m grovemix.record overlap doc/results/gate_overlap.md
+
+# picture of the drawn array for the documents
+layout-png: build/gds/gm_array.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/gm_array.png
 
 # concurrent bench in the mismatch samples at the extreme corners, recorded in doc/results
 corner-samples: all

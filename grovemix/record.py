@@ -88,7 +88,8 @@ def window(target):
 def samples(target):
     lines = ["# Mismatch samples at the extreme corners", "",
              f"The concurrent bench was run in the {SAMPLES} fixed-seed mismatch samples at slow_cold and at fast_hot,",
-             "the corners where CI draws no samples. The run is `make corner-samples` (schematic netlists).", "",
+             "the corners where CI draws no samples. The run is `make corner-samples`, on the drawn array's",
+             "extracted netlist with the other blocks' schematics.", "",
              "| Sample | " + " | ".join(f"{corner} sbr_db | {corner} spur_db" for corner in ("slow_cold", "fast_hot")) + " |",
              "|---|" + "---|---|" * 2]
     misses = []
@@ -165,7 +166,49 @@ def crossed(target):
     return lines
 
 
-RECORDS = {"startup": startup, "reltol": reltol, "window": window, "samples": samples, "crossed": crossed}
+def overlap(target):
+    """RF load and branch figures with the gate overlap that the extracted devices lose put back."""
+    variants = (("overlap_schematic", "schematic array"), ("overlap_extracted", "extracted array, as signed off"),
+                ("overlap_restored", "extracted array, gate overlap put back"))
+    lines = ["# Gate overlap of the extracted array", "",
+             "Extracted MOS devices are simulated with `pre_layout=0`, which shortens the modelled gate overlap on",
+             "the understanding that the extraction adds it back as wiring capacitance, and Magic adds back little",
+             "of it. The array_dc bench was run at typical on the schematic array, on the extracted array as it is",
+             "signed off, and on the same extracted netlist with `pre_layout=1`. The gain and concurrent benches were",
+             "then run at slow_cold, the corner of least gain, on both extracted variants. The run is `make overlap`.", "",
+             "| Array netlist | RF load (pF) | G_m,pk (mS) |", "|---|---|---|"]
+    loads = {}
+    for folder, label in variants:
+        log = (RUNS / folder / "spec/array_dc/typical/run.log")
+        if not log.is_file():
+            raise SystemExit(f"{log} is missing: the run did not finish")
+        text = log.read_text(errors="replace")
+        cin, gm = printed(text, "cin_pf"), printed(text, "gm_pk_ms")
+        if cin is None or gm is None:
+            raise SystemExit(f"{log} holds no cin_pf or gm_pk_ms")
+        loads[folder] = cin
+        lines.append(f"| {label} | {cin:.3f} | {gm:.2f} |")
+    lost = loads["overlap_restored"] - loads["overlap_extracted"]
+    wiring = loads["overlap_restored"] - loads["overlap_schematic"]
+    lines += ["", f"The extracted array as signed off loads the RF node {lost:.2f} pF less than the same netlist with the",
+              f"overlap put back, and the drawn wiring adds {wiring:.2f} pF to the schematic's load.", "",
+              "| Figure | extracted, as signed off | overlap put back |", "|---|---|---|"]
+    for bench, names in (("gain", ("cg_low_db", "cg_high_db", "cg_flatness_db")), ("concurrent", ("sbr_db", "sir_db", "spur_db"))):
+        found = {}
+        for folder in ("overlap_extracted_branch", "overlap_restored_branch"):
+            log = RUNS / folder / f"spec/{bench}/slow_cold/{'command.log' if bench == 'gain' else 'post.log'}"
+            if not log.is_file():
+                raise SystemExit(f"{log} is missing: the run did not finish")
+            found[folder] = log.read_text(errors="replace")
+        for name in names:
+            values = [printed(found[folder], name) for folder in ("overlap_extracted_branch", "overlap_restored_branch")]
+            if None in values:
+                raise SystemExit(f"{bench}.{name} was not printed at slow_cold")
+            lines.append(f"| {bench}.{name} at slow_cold | {values[0]:.2f} | {values[1]:.2f} |")
+    return lines
+
+
+RECORDS = {"overlap": overlap, "startup": startup, "reltol": reltol, "window": window, "samples": samples, "crossed": crossed}
 
 
 def main(argv):

@@ -59,8 +59,9 @@ I_PLACES = {
 Y_N0 = 1.2          # bottom of the nMOS actives
 Y_TRACK0 = 7.1      # first lower channel track
 PITCH = 0.45        # channel track pitch (0.2 um Metal3, 0.25 um space)
-LOWER = ["SN", "GN", "VCP", "VDD", "ENI", "ENB", "ENT", "ENC", "CN", "CP", "EN", "OUT"]
-UPPER = ["OUT", "EN", "CP", "CN", "ENC", "ENT", "ENB", "ENI", "VSS", "VCN", "GP", "SP"]
+# The output tracks lie between a supply track and each other, away from every switching net.
+LOWER = ["SN", "GN", "VCP", "ENI", "ENB", "ENT", "ENC", "CN", "CP", "EN", "VDD", "OUT"]
+UPPER = ["OUT", "VSS", "EN", "CP", "CN", "ENC", "ENT", "ENB", "ENI", "VCN", "GP", "SP"]
 Y_TRACK_UP0 = Y_TRACK0 + PITCH * len(LOWER) + 0.15   # risers of both rows may meet at one x
 Y_P0 = 18.4         # bottom of the pMOS actives
 CELL_H = 28.0
