@@ -104,19 +104,20 @@ WELL_GAP = 1.8      # between the VDD well and the VCN well
 
 # Metal4 column lines: name, x of the left edge in the cell, width. Supply lines shield the
 # enable and output bundles, so that every enable line and every output line has two
-# neighbours at one spacing, and the outputs are ordered I_P I_N Q_N Q_P, so that I and Q
-# see mirror-image surroundings.
+# neighbours at one spacing. A supply line also parts LNTA-I's outputs from LNTA-Q's, because
+# coupling between an I and a Q output turns into a phase error between them.
 OUT_ORDER = ["OUT_IP", "OUT_IN", "OUT_QN", "OUT_QP"]
 LINE_SPACE = 0.8
 COLUMN_LINES = []
 _x = 0.6
-for _name, _w in ([("VDD", 1.0)] + [(n, 0.3) for n in EN_LINES] + [("VSS", 1.0)] + [(o, 0.6) for o in OUT_ORDER]
-                  + [("VDD", 1.0), ("GN", 0.3), ("VCP", 0.6), ("VCN", 0.6), ("GP", 0.3), ("VSS", 1.0)]):
+for _name, _w in ([("VDD", 1.0)] + [(n, 0.3) for n in EN_LINES] + [("VSS", 1.0)] + [(o, 0.6) for o in OUT_ORDER[:2]]
+                  + [("VDD", 1.0)] + [(o, 0.6) for o in OUT_ORDER[2:]]
+                  + [("VSS", 1.0), ("GN", 0.3), ("VCP", 0.6), ("VCN", 0.6), ("GP", 0.3), ("VDD", 1.0)]):
     COLUMN_LINES.append((_name, _x, _w))
     _x += _w + LINE_SPACE
 LINES_END = _x
 EN_SPAN = (COLUMN_LINES[1][1], COLUMN_LINES[8][1] + COLUMN_LINES[8][2])
-OUT_SPAN = (COLUMN_LINES[10][1], COLUMN_LINES[13][1] + COLUMN_LINES[13][2])
+OUT_SPAN = (COLUMN_LINES[10][1], COLUMN_LINES[14][1] + COLUMN_LINES[14][2])
 
 
 def um(v):
@@ -455,7 +456,7 @@ def build_array(ly):
     pins = {}
     stacks = ((y_of(3) + 1.5, [("VSS", 2.5), ("VDD", 2.5), ("VCP", 1.5), ("VCN", 1.5), ("GP", 1.0), ("GN", 1.0)]),
               (y_of(-3) + 1.2, [("VSS", 1.0)] + [(n, 0.5) for n in EN_LINES] + [("VSS", 1.0)]
-               + [(o, 1.2) for o in OUT_ORDER] + [("VSS", 1.0)]))
+               + [(o, 1.0) for o in OUT_ORDER[:2]] + [("VDD", 1.0)] + [(o, 1.0) for o in OUT_ORDER[2:]] + [("VSS", 1.0)]))
     for y, bars in stacks:
         for net, w in bars:
             d.box(M5, edge_w, y, width - edge_w, y + w)

@@ -140,6 +140,42 @@ While you design, run one bench at one corner, for example
 | `make reltol` | concurrent bench at a tenfold tighter reltol, recorded in doc/results/reltol.md |
 | `make freeze-exit` | sequencer testbench that leaves freeze while test_code moves |
 
+## Layout
+
+![The drawn array](doc/gm_array.png)
+
+Only the transconductor array is drawn. `layout/gm_array.py` places the kit's PCells and wires them,
+and `make layout` writes build/gds/gm_array.gds, Magic's extraction of it, and the same netlist with
+the fingers of each device merged again. The array is 275.9 µm by 196.0 µm.
+
+The unit cell holds its nMOS row at the bottom and its pMOS row in an n-well at the top, with a routing
+channel between them. Every terminal rises on Metal2 to a Metal3 track of its net in the channel, and
+Metal4 lines run up each column of cells: the eight enables, the four outputs, GN, GP, VCN, VCP and the
+supplies. A cell belongs to its group only through the two Via3 that tie its enable and output tracks
+to the lines of that group, so every cell carries exactly the same wire. Supply lines shield the enable
+and output bundles, so that every enable line has two neighbours at one spacing.
+
+The 28 cells sit on a core of 7 columns by 5 rows. LNTA-Q's cells are the mirror image of LNTA-I's
+about the centre column, which holds dummies, and each group's places sum to zero in both directions,
+so every group's centroid is the array's centre and the I and Q groups have equal second moments.
+A dummy row above and below and a narrow dummy column at each side give the edge cells the same
+surroundings as the inner ones.
+
+| Row | x = −3 | x = −2 | x = −1 | x = 0 | x = 1 | x = 2 | x = 3 |
+|---|---|---|---|---|---|---|---|
+| y = 2 | I_N_A | Q_P_A | Q_P_B | dummy | I_P_B | I_P_A | Q_N_A |
+| y = 1 | I_P_A | Q_N_A | Q_N_B | dummy | I_N_B | I_N_A | Q_P_A |
+| y = 0 | I_P_A | dummy | Q_N_A | dummy | I_N_A | dummy | Q_P_A |
+| y = −1 | Q_N_A | Q_P_A | I_N_B | dummy | Q_N_B | I_P_A | I_N_A |
+| y = −2 | I_N_A | Q_P_A | I_P_B | dummy | Q_P_B | I_P_A | Q_N_A |
+
+The array is signed off on its own by `signoff run signoff/gm_array.toml`: DRC, LVS, extraction of
+capacitance, and the array_iq_balance row, which runs the array bench at the eight frozen codes of
+both LNTAs on Magic's extraction. Magic writes every finger as a device (2212 in the array against the
+schematic's 616), which would make every whole-branch run several times slower, so the whole branch
+(`signoff/grovemix.toml`) runs on the merged netlist of `layout/merge_fingers.py`, which holds every
+capacitance that Magic extracted. Both netlists give the same array_iq_balance within 0.04 dB.
+
 ## Benches
 
 The whole-branch benches drive the RF node from a 50 Ω source into the 50 Ω termination with two tones
