@@ -5,8 +5,9 @@ VDD vdd 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1meg
 
-* bias and array; the bias block is not drawn, so the array's configuration takes it from its schematic
+* bias and array; the other blocks are not drawn, so the array's configuration takes them from their schematics
 .include ../circuits/bias.spice
+.include ../circuits/mixer.spice
 XBIAS iref vbn vbp vcn vcp vmid vcm ibt0 ibt1 ibt2 ibt3 vdd 0 bias
 XARRAY gn gp en0 en1 en2 en3 en4 en5 en6 en7 out_ip out_in out_qp out_qn vcn vcp vdd 0 gm_array
 XDCN vcn 0 cap_cmim w=115u l=115u
@@ -35,33 +36,39 @@ XRDIN out_in vmid 0 rsil w=1u l=142u
 XRDQP out_qp vmid 0 rsil w=1u l=142u
 XRDQN out_qn vmid 0 rsil w=1u l=142u
 
-* output current through each C_AC into an AC ground
-* The mixer and TIA input are taken as a short, so the probes read the cells' own current.
-VMIP mip 0 0
-XCIP out_ip mip cap_cmim w=82u l=82u
-VMIN min 0 0
-XCIN out_in min cap_cmim w=82u l=82u
-VMQP mqp 0 0
-XCQP out_qp mqp cap_cmim w=82u l=82u
-VMQN mqn 0 0
-XCQN out_qn mqn cap_cmim w=82u l=82u
+* mixer side of every output: C_AC, a probe, then the mixer with its LO0 switches held on
+* A frozen LO makes the load of one LO phase, the product's load at 700 MHz while that phase is on.
+* The TIA inputs are virtual grounds at 700 MHz behind C_BB, so each baseband node is held at VCM
+* through 1 kohm and grounded for RF by 5 pF.
+XCIP out_ip cip cap_cmim w=82u l=82u
+VMIP cip mix_ip 0
+XCIN out_in cin cap_cmim w=82u l=82u
+VMIN cin mix_in 0
+XCQP out_qp cqp cap_cmim w=82u l=82u
+VMQP cqp mix_qp 0
+XCQN out_qn cqn cap_cmim w=82u l=82u
+VMQN cqn mix_qn 0
+XMIXI mix_ip mix_in vdd 0 0 0 ii_ip ii_in iq_ip iq_in 0 mixer
+XMIXQ mix_qp mix_qn vdd 0 0 0 qi_ip qi_in qq_ip qq_in 0 mixer
+XVG1 ii_ip 0 cap_cmim w=36u l=36u
+XVR1 ii_ip vcm 0 rsil w=1u l=142u
+XVG2 ii_in 0 cap_cmim w=36u l=36u
+XVR2 ii_in vcm 0 rsil w=1u l=142u
+XVG3 iq_ip 0 cap_cmim w=36u l=36u
+XVR3 iq_ip vcm 0 rsil w=1u l=142u
+XVG4 iq_in 0 cap_cmim w=36u l=36u
+XVR4 iq_in vcm 0 rsil w=1u l=142u
+XVG5 qi_ip 0 cap_cmim w=36u l=36u
+XVR5 qi_ip vcm 0 rsil w=1u l=142u
+XVG6 qi_in 0 cap_cmim w=36u l=36u
+XVR6 qi_in vcm 0 rsil w=1u l=142u
+XVG7 qq_ip 0 cap_cmim w=36u l=36u
+XVR7 qq_ip vcm 0 rsil w=1u l=142u
+XVG8 qq_in 0 cap_cmim w=36u l=36u
+XVR8 qq_in vcm 0 rsil w=1u l=142u
 
-* estimated wire loads of the branch
+* estimated wire load of the RF node, which is not drawn
 CWRF rf 0 50f
-CWGN gn 0 30f
-CWGP gp 0 30f
-CWIP out_ip 0 40f
-CWIN out_in 0 40f
-CWQP out_qp 0 40f
-CWQN out_qn 0 40f
-CWE0 en0 0 20f
-CWE1 en1 0 20f
-CWE2 en2 0 20f
-CWE3 en3 0 20f
-CWE4 en4 0 20f
-CWE5 en5 0 20f
-CWE6 en6 0 20f
-CWE7 en7 0 20f
 
 * enables through the sequencer's kit output buffers, all off until a code is set
 XE0 en0 ei0 vdd 0 sg13g2_buf_4

@@ -240,12 +240,25 @@ this table is from the schematic netlists.
      - The narrowed windows of C5 cost gain at slow_cold. With the cell of C9, cg at slow_cold is
        23.8 dB (550 MHz carrier) and 24.0 dB (850 MHz carrier).
      - ``cg_low`` and ``cg_high`` rows.
-   * - C10, C11
-     - high, medium
-     - Magic writes each finger as a device, and its extracted MOS drop part of the gate
-       overlap.
-     - Taken up with the drawn array.
-     - Drawn array (later part); listed in ``signoff/pending``.
+   * - C10
+     - high
+     - Magic writes each finger as a device. The drawn array extracts as 2212 devices against the
+       schematic's 616, and the array bench's three corners took 193 s on that netlist against
+       79 s on the merged one (spec check of ``signoff run signoff/gm_array.toml``).
+     - The array keeps the schematic's finger counts, and the whole branch runs on Magic's
+       netlist with the fingers of each device merged again (``layout/merge_fingers.py``), which
+       keeps every extracted capacitance and signs off as the project's own extraction. The array's
+       own configuration simulates Magic's netlist, and the two give array_iq_balance within
+       0.04 dB. A whole-branch run on the extracted array costs about what it did on the
+       schematic (about 19 CPU-minutes at typical, shared cores).
+     - ``signoff run signoff/gm_array.toml``; the run times in the README.
+   * - C11
+     - medium
+     - Extracted MOS are simulated with ``pre_layout=0``, which shortens the modelled gate
+       overlap, and Magic puts little of it back.
+     - Not fixable in the project. The comparison is recorded, with the branch figures at
+       slow_cold with the overlap put back, and the item is a 'tool:' row.
+     - ``make overlap`` (doc/results/gate_overlap.md); ``signoff/pending``.
    * - C12
      - medium
      - At ss the TIA needs VCM of at least about 0.22 V and the mixer R_on of at most 50 Ω needs
@@ -275,3 +288,37 @@ this table is from the schematic netlists.
        51.9 dB with the first cut, with VCN 125 mV below its idle level.
      - The regulated rails of C4 and C8.
      - ``concurrent`` rows at every corner.
+
+Review of the drawn array
+-------------------------
+
+Two faults were found when the array was first drawn, extracted and run in the whole branch. Both
+were mended in the drawing before any figure was recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - The enable line at the edge of its bundle (I_P_A) carried 348 fF against 469 fF on the
+       other A lines, so LNTA-I's peak group switched before LNTA-Q's, and each output line coupled
+       164 fF to its neighbouring enable. The whole branch at typical gave sbr_db of 26.4 dB and
+       spur_db of 4.7 dB, while the array alone at frozen codes gave 43.4 dB.
+     - Supply lines at both ends of each bundle, outputs between supply tracks and away from the
+       enables. The A lines now carry 296 to 301 fF and the B lines 232 to 236 fF.
+     - ``sbr`` and ``baseband_spur`` rows on the extracted array; the failure note on the enable
+       line loading.
+   * - D2
+     - medium
+     - The I and Q output lines were neighbours (80 fF), and coupling between an I and a Q output is
+       a phase error between them: the extracted array alone showed 0.44 degrees and
+       array_iq_balance of 48.3 to 49.9 dB, against 180 dB on the schematic.
+     - A VDD line and bar between LNTA-I's outputs and LNTA-Q's. The phase error is now
+       0.002 degrees and array_iq_balance 76.7 to 78.4 dB.
+     - ``array_iq_balance``.
