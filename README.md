@@ -105,7 +105,8 @@ the wall time is longer than CI alone would take. The run time is an open item i
 ## Running it
 
 You need the tools of this machine: ngspice 45 with the PDK's OSDI models, Icarus Verilog, Yosys with
-read_slang, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The project
+read_slang, Python 3 with NumPy and pytest, a Python with KLayout's module for the layout script
+(`PYTHON_EXE`, by default /opt/eda/bin/python3), and `signoff`, the project's sign-off command. The project
 writes no check of its own for what `signoff` judges. Only a run of `signoff run` whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the open list in
 `signoff/pending`.
@@ -128,7 +129,10 @@ While you design, run one bench at one corner, for example
 
 | Make target | What it does |
 |---|---|
-| `make` | compiles the sequencer for d_cosim and synthesizes it onto the kit's cells for the power run |
+| `make` | compiles the sequencer for d_cosim, synthesizes it onto the kit's cells for the power run, and draws and extracts the array |
+| `make layout` | the array's GDS, Magic's extraction of it, and the netlist with merged fingers that the whole branch runs on |
+| `make layout-png` | the picture of the array in doc/gm_array.png |
+| `make overlap` | RF load and the slow_cold gain and concurrent figures with the extracted array's gate overlap put back, recorded in doc/results/gate_overlap.md |
 | `make test` | unit tests, then `signoff run` on each configuration |
 | `make branch` | gain, concurrent and folding benches at typical with nominal devices, with the results table |
 | `make blocks` | lo_phases, array_dc and bias_rails at slow_cold and fast_hot |
