@@ -292,8 +292,8 @@ this table is from the schematic netlists.
 Review of the drawn array
 -------------------------
 
-Two faults were found when the array was first drawn, extracted and run in the whole branch. Both
-were mended in the drawing before any figure was recorded.
+Three faults were found when the array was first drawn, extracted and run in the whole branch. The
+first two were mended in the drawing; the third is open.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +311,8 @@ were mended in the drawing before any figure was recorded.
        164 fF to its neighbouring enable. The whole branch at typical gave sbr_db of 26.4 dB and
        spur_db of 4.7 dB, while the array alone at frozen codes gave 43.4 dB.
      - Supply lines at both ends of each bundle, outputs between supply tracks and away from the
-       enables. The A lines now carry 296 to 301 fF and the B lines 232 to 236 fF.
+       enables. The A lines now carry 296 to 301 fF and the B lines 232 to 236 fF, and sbr_db at
+       typical rose to 38.0 dB.
      - ``sbr`` and ``baseband_spur`` rows on the extracted array; the failure note on the enable
        line loading.
    * - D2
@@ -322,3 +323,14 @@ were mended in the drawing before any figure was recorded.
      - A VDD line and bar between LNTA-I's outputs and LNTA-Q's. The phase error is now
        0.002 degrees and array_iq_balance 76.7 to 78.4 dB.
      - ``array_iq_balance``.
+   * - D3
+     - high
+     - Neighbouring enable lines still couple about 79 fF each, so an I line and a Q line with
+       different neighbours switch at different times. At slow_cold sbr_db is 34.1 dB on the
+       extracted array against 47.7 dB on the schematic, 41.0 dB with the couplings moved to ground
+       and 43.5 dB with no enable wiring at all; with the gate overlap put back it is 29.0 dB.
+     - Not mended. Shielding every enable line cured the coupling at typical (48.8 dB) but added
+       100 fF to each line, and with the benches' sg13g2_buf_4 sbr_db fell to 19.5 dB at slow_cold
+       (48.1 dB at fast_hot).
+       The enable lines need a stronger drive, or a buffer near the cells, together with the shields.
+     - ``sbr`` rows; doc/attempts/sbr-extracted-1.md and sbr-extracted-2.md; ``signoff/pending``.

@@ -8,4 +8,6 @@ Extracted, the I_P_A line carried 348 fF and the Q_P_A, I_N_A and Q_N_A lines 46
 
 ## Fix
 
-Each bundle has a supply line at both ends at the same spacing, so every enable line has two neighbours. The outputs are ordered I_P, I_N, Q_N, Q_P between supply lines, and their Metal3 tracks lie between supply tracks, away from the enable tracks. The lines are 0.8 µm apart and the bars at the array's edges 0.9 µm apart. The A lines now carry 295 to 299 fF and the B lines 231 to 235 fF, each output 475 to 479 fF, with 3 to 5 fF from any output to any enable (Magic's extraction, summed by net).
+Each bundle has a supply line at both ends at the same spacing, so every enable line has two neighbours. The outputs are ordered I_P, I_N, Q_N, Q_P between supply lines, and their Metal3 tracks lie between supply tracks, away from the enable tracks. The lines are 0.8 µm apart and the bars at the array's edges 0.9 µm apart. The A lines now carry 296 to 301 fF and the B lines 232 to 236 fF, each output 480 to 484 fF, with 3 to 5 fF from any output to any enable (Magic's extraction, summed by net).
+
+The coupling between neighbouring enable lines (about 79 fF a pair) remains, and it still costs sideband rejection at slow_cold. Shielding every line was tried and undone, because the added load slowed the enable edges too much for the benches' output buffers (doc/attempts/sbr-extracted-2.md).
