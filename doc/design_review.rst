@@ -248,8 +248,8 @@ this table is from the schematic netlists.
      - The array keeps the schematic's finger counts, and the whole branch runs on Magic's
        netlist with the fingers of each device merged again (``layout/merge_fingers.py``), which
        keeps every extracted capacitance and signs off as the project's own extraction. The array's
-       own configuration simulates Magic's netlist, and the two give array_iq_balance within
-       0.04 dB. A whole-branch run on the extracted array costs about what it did on the
+       own configuration simulates Magic's netlist. The array bench gave 43.36 and 43.32 dB on
+       the two netlists of the first drawing, and 65.25 and 64.91 dB on the final one (typical). A whole-branch run on the extracted array costs about what it did on the
        schematic (about 19 CPU-minutes at typical, shared cores).
      - ``signoff run signoff/gm_array.toml``; the run times in the README.
    * - C11

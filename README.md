@@ -178,7 +178,8 @@ capacitance, and the array_iq_balance row, which runs the array bench at the eig
 both LNTAs on Magic's extraction. Magic writes every finger as a device (2212 in the array against the
 schematic's 616), which would make every whole-branch run several times slower, so the whole branch
 (`signoff/grovemix.toml`) runs on the merged netlist of `layout/merge_fingers.py`, which holds every
-capacitance that Magic extracted. Both netlists give the same array_iq_balance within 0.04 dB.
+capacitance that Magic extracted. At typical the array bench gives 65.25 dB on Magic's netlist and
+64.91 dB on the merged one (`signoff sim` of the array bench in each configuration).
 
 ## Benches
 
