@@ -332,5 +332,6 @@ first two were mended in the drawing; the third is open.
      - Not mended. Shielding every enable line cured the coupling at typical (48.8 dB) but added
        100 fF to each line, and with the benches' sg13g2_buf_4 sbr_db fell to 19.5 dB at slow_cold
        (48.1 dB at fast_hot).
-       The enable lines need a stronger drive, or a buffer near the cells, together with the shields.
+       With the shields and sg13g2_buf_16 enable buffers sbr_db is 45.7 dB at slow_cold, but the
+       baseband spur grows to 5.1 dB below the carrier; not adopted yet.
      - ``sbr`` rows; doc/attempts/sbr-extracted-1.md and sbr-extracted-2.md; ``signoff/pending``.
