@@ -44,63 +44,77 @@ EN6 = Q_N_A and EN7 = Q_N_B, where group A is five cells and group B two cells o
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), from the run of
-`signoff run signoff/grovemix.toml` that `.ci/run` made on a clean clone of commit 71efa8d. The
-commits after it change documents, comments, the wording of the open list, the results recorder and
-the shared print function of the post scripts, but no device, bench or configuration. The mismatch
-column holds the worst of eight fixed-seed samples at the typical corner.
+The figures below come from the run of `signoff run` on both configurations that `.ci/run` made on a
+clean clone of commit 74bb96b with an empty HOME. The whole-branch rows (gain, concurrent, folding)
+run on the drawn array's extracted netlist, with Magic's capacitance and each device's fingers merged,
+and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The TIA rows
+run on the TIA's schematic, and array_iq_balance on Magic's extraction of the array alone. The
+mismatch column holds the worst of eight fixed-seed samples at the typical corner. The commits after
+74bb96b change documents, the open list's wording and the record of attempts, but no device, bench or
+configuration. `signoff` labels every figure of `signoff/grovemix.toml` as schematic in its table,
+because that configuration is of kind models and draws only one of its cells; the run folders show
+that the array was the project's extracted netlist in every whole-branch run.
 
-| Row | Limit | typical | slow_cold | fast_hot | mismatch | Bench |
-|---|---|---|---|---|---|---|
-| Conversion gain, 550 MHz carrier | ≥ 20 dB | 27.5 | 23.8 | 30.0 | | gain |
-| Conversion gain, 850 MHz carrier | ≥ 20 dB | 27.6 | 24.0 | 30.1 | | gain |
-| Gain flatness between the carriers | ≤ 2 dB | 0.17 | 0.19 | 0.15 | | gain |
-| Sideband rejection, worse carrier | ≥ 30 dB | 44.3 | 47.7 | 44.0 | 38.9 | concurrent |
-| Folding of a 650 MHz tone | ≥ 16 dB | 19.6 | 20.9 | 19.3 | | folding |
-| Power with both clocks running | ≤ 23 mW | 21.1 | | | | gain |
-| Carrier over other in-band tones | ≥ 20 dB | 45.5 | 50.3 | 45.1 | | concurrent |
-| Largest baseband spur below the carrier (project row) | ≥ 30 dB | 20.4 | 13.2 | 18.3 | | concurrent |
-| TIA differential phase margin | ≥ 55° | 60.4 | 60.3 | 60.2 | | tia_loop |
-| TIA common-mode phase margin | ≥ 45° | 64.7 | 71.8 | 55.4 | | tia_loop |
-| TIA start-up, later of two starts | ≤ 50 ns | 42.1 | 40.9 | 42.8 | | tia_start |
-| Sequencer codes out of order after freeze | 0 | 0 | | | | freeze_exit |
-| Noise figure (model) | ≤ 8.5 dB | not built | | | | model |
-| Model less transistors, conversion gain | ≤ 1 dB | not built | | | | gain |
-| Sequencer testbench, reset, routing and slack | 0, 0, 0, ≥ 0 ns | not built | | | | sequencer, flow |
+| Row | Limit | typical | slow_cold | fast_hot | mismatch | Array netlist | Bench |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, 550 MHz carrier | ≥ 20 dB | 27.3 | 23.5 | 29.9 | | extracted | gain |
+| Conversion gain, 850 MHz carrier | ≥ 20 dB | 27.5 | 23.7 | 30.1 | | extracted | gain |
+| Gain flatness between the carriers | ≤ 2 dB | 0.25 | 0.24 | 0.25 | | extracted | gain |
+| Sideband rejection, worse carrier | ≥ 30 dB | 39.1 | 34.1 | 41.9 | 35.0 | extracted | concurrent |
+| Folding of a 650 MHz tone | ≥ 16 dB | 22.1 | 22.8 | 20.7 | | extracted | folding |
+| Power with both clocks running | ≤ 23 mW | 21.9 | | | | extracted | gain |
+| Carrier over other in-band tones | ≥ 20 dB | 39.1 | 34.6 | 41.4 | 34.8 | extracted | concurrent |
+| Largest baseband spur below the carrier (project row) | ≥ 30 dB | 15.8 | 9.6 | 14.4 | 12.4 | extracted | concurrent |
+| I/Q balance of the array alone | ≥ 40 dB | 65.2 | 65.8 | 64.7 | | Magic's, alone | array |
+| TIA differential phase margin | ≥ 55° | 60.4 | 60.3 | 60.2 | | none | tia_loop |
+| TIA common-mode phase margin | ≥ 45° | 64.7 | 71.8 | 55.4 | | none | tia_loop |
+| TIA start-up, later of two starts | ≤ 50 ns | 42.1 | 40.9 | 42.8 | | none | tia_start |
+| Sequencer codes out of order after freeze | 0 | 0 | | | | none | freeze_exit |
+| Noise figure (model) | ≤ 8.5 dB | not built | | | | | model |
+| Model less transistors, conversion gain | ≤ 1 dB | not built | | | | | gain |
+| Sequencer testbench, reset, routing and slack | 0, 0, 0, ≥ 0 ns | not built | | | | | sequencer, flow |
 
-The stretch rows are printed and gate nothing: the sideband rejection misses 39 dB in one of
-the eight typical samples (38.9 dB). The power of 21.1 mW is 20.4 mW of the branch and 0.6 mW of the sequencer,
-taken from a short run of its netlist on the PDK's standard cells at the same corner and clock. The
-folding rejection now sits near the 19.1 dB of an ideal eight-step staircase at every corner, because
-each cell turns on and off within a few picoseconds of the same delay (the gm_cell bench and the
-failure note on the cell's cascode drive). The baseband spur row is open: a product of the sequence
-at −50 MHz of the 550 MHz carrier's output stays 13 to 20 dB below the carrier, and its source is not
-found yet.
+Every transistor row of the specification is met at the three corners and in the eight typical
+samples on the extracted array. The stretch rows gate nothing: the sideband rejection misses 39 dB at
+slow_cold and in seven of the eight typical samples. On the schematic array the previous CI run gave a
+sideband rejection of 44.3, 47.7 and 44.0 dB and a baseband spur of 20.4, 13.2 and 18.3 dB at the
+three corners. The drawn array costs most of that at slow_cold, because neighbouring enable lines
+couple (about 79 fF a pair) and so delay an I line and a Q line differently. With the gate overlap
+that the extracted devices lose put back (`make overlap`), the sideband rejection at slow_cold is
+29.0 dB, under the limit, so that row is open in `signoff/pending`. Shielding every enable line and
+driving it from sg13g2_buf_16 gave 45.7 dB at slow_cold in one run, with a larger spur, and is not
+adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power of 21.9 mW is 21.3 mW of the branch
+and 0.6 mW of the sequencer, taken from a short run of its netlist on the PDK's standard cells at the
+same corner and clock.
 
-Each whole-branch run prints `settle_mv`, the largest drift across its window. Its figures are trusted
-to about 1 dB while `settle_mv` stays near the 13 mV that `make window` saw: there, moving the window
-50 ns later moved sbr_db by −0.13 dB at typical (settle_mv 12.6) and by +1.08 dB at slow_cold
-(settle_mv 13.9), which is just outside the 1 dB bound, so the bias settling is an open item. The
-operating point now converges by gmin stepping at typical and fast_hot and by source stepping at
-slow_cold, with no transient fallback, because the whole-branch decks give every node 10 GΩ to ground.
+Each whole-branch run prints `settle_mv`, the largest drift across its window (3.4 mV at typical and
+7.2 mV at slow_cold in the CI run above, and up to 11.6 mV in the typical samples). On the schematic
+array, `make window` moved sbr_db by −0.13 dB at typical (settle_mv 12.6) and by +1.08 dB at slow_cold
+(settle_mv 13.9) when the window started 50 ns later, which is just outside the 1 dB bound, so the
+bias settling is an open item; that target was not rerun on the extracted array. The operating point
+converges by gmin stepping at typical and fast_hot and by source stepping at slow_cold, with no
+transient fallback, because the whole-branch decks give every node 10 GΩ to ground.
 
-Recorded runs apart from CI are in doc/results. `make crossed` ran the block benches at four crossed
-corners (crossed.md), where every TIA row and the mixer R_on hold. `make mismatch-blocks` (mismatch.md)
-breaks the mismatch down by block on the first-cut circuits and shows the LO generator's quadrature
-spread as the largest. The eight samples at slow_cold and at fast_hot are in corner_samples.md, and
-every one meets 30 dB (worst 34.9 dB at slow_cold and 36.6 dB at fast_hot). startup.md and
-reltol.md are from the first cut and were not rerun on this version.
+Recorded runs apart from CI are in doc/results. gate_overlap.md (`make overlap`) is on the extracted
+array. The others were made on the schematic array: crossed.md (`make crossed`, where every TIA row and
+the mixer R_on hold at four crossed corners), mismatch.md (`make mismatch-blocks`, on the first-cut
+circuits, with the LO generator's quadrature spread as the largest), corner_samples.md (every sample
+at slow_cold and fast_hot over 30 dB, worst 34.9 dB), window.md, startup.md and reltol.md. On the
+extracted array, `make corner-samples` was interrupted: it had finished the nominal slow_cold run and
+five of its samples, all over 30 dB (worst 30.5 dB), and the rest is an open item.
 
 ## Run times
 
-A whole-branch run now costs about twice what the first cut's did, because each unit cell grew from 10
-to 22 devices. Read from the process table during the CI run, the folding and gain benches at fast_hot took
-about 20 to 25 CPU-minutes each and the concurrent bench about 18 to 20, against the 6 CPU-minute aim, so the
-whole-branch benches allow 60 minutes a run. A print step of 50 ps in place of 20 ps brought no gain
-(718 against 674 CPU-seconds on the first cut, whose time steps are set by its edges). `.ci/run` on a
-clean clone took 72.6 minutes of wall time and 344.5 CPU-minutes with an empty HOME on 8 cores, while
-up to nine other simulations of the crossed-corner and mismatch targets shared the same cores, so
-the wall time is longer than CI alone would take. The run time is an open item in `signoff/pending`.
+Magic writes every finger of the array as a device (2212 against the schematic's 616), so the whole
+branch runs on the extracted netlist with each device's fingers merged again, which costs about what
+the schematic array did. Read from the process table, a whole-branch run takes 19 to 23 CPU-minutes
+(concurrent at typical about 19.5, gain and concurrent at slow_cold 21 to 23), against the 6
+CPU-minute aim, so the whole-branch benches allow 60 minutes a run. `.ci/run` on a clean clone of 74bb96b took 88.5 minutes of wall time and 426
+CPU-minutes with an empty HOME on 8 cores, while one other whole-branch run shared the cores for its
+first 40 minutes and the README's main command on a fresh clone for its last 28.
+A reltol of 1e-3 halves
+a run but moves sbr_db by more than the 1 dB bound (doc/attempts/run-time-1.md, run-time-2.md and
+reltol-1.md). The run time is an open item in `signoff/pending`.
 
 ## Running it
 
