@@ -91,9 +91,10 @@ Each whole-branch run prints `settle_mv`, the largest drift across its window (3
 7.2 mV at slow_cold in the CI run above, and up to 11.6 mV in the typical samples). On the schematic
 array, `make window` moved sbr_db by −0.13 dB at typical (settle_mv 12.6) and by +1.08 dB at slow_cold
 (settle_mv 13.9) when the window started 50 ns later, which is just outside the 1 dB bound, so the
-bias settling is an open item; that target was not rerun on the extracted array. The operating point
-converges by gmin stepping at typical and fast_hot and by source stepping at slow_cold, with no
-transient fallback, because the whole-branch decks give every node 10 GΩ to ground.
+bias settling is an open item; that target was not rerun on the extracted array. In the CI run the
+operating point converged by gmin stepping at fast_hot and in six of the typical samples and by source
+stepping at typical, slow_cold and in the other two samples, with no transient fallback, because the
+whole-branch decks give every node 10 GΩ to ground.
 
 Recorded runs apart from CI are in doc/results. gate_overlap.md (`make overlap`) is on the extracted
 array. The others were made on the schematic array: crossed.md (`make crossed`, where every TIA row and
