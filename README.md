@@ -101,8 +101,9 @@ array. The others were made on the schematic array: crossed.md (`make crossed`, 
 the mixer R_on hold at four crossed corners), mismatch.md (`make mismatch-blocks`, on the first-cut
 circuits, with the LO generator's quadrature spread as the largest), corner_samples.md (every sample
 at slow_cold and fast_hot over 30 dB, worst 34.9 dB), window.md, startup.md and reltol.md. On the
-extracted array, `make corner-samples` was interrupted: it had finished the nominal slow_cold run and
-five of its samples, all over 30 dB (worst 30.5 dB), and the rest is an open item.
+extracted array, the eight samples at slow_cold were run with the make target's command and all meet
+30 dB (worst 30.5 dB in sample 3, with settle_mv up to 22.5 mV in sample 6); those at fast_hot were not
+run, and both are listed in `signoff/pending` rather than recorded in corner_samples.md.
 
 ## Run times
 
