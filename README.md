@@ -219,6 +219,9 @@ the largest drift across the window of a TIA output common mode, an LNTA output 
 | tia_start | one TIA from outputs at VDD and from a 10 ns supply ramp | settle_ns |
 | freeze_exit (command) | Icarus testbench of the sequencer | freeze_exit_errors |
 | lo_phases, array_dc, bias_rails, gm_cell | block benches, held to no row | LO edges and gaps, array levels and G_m, rail ripple and shift, cell switching times and charge |
+
+gm_cell probes nodes inside the schematic's cells, which the flat extracted array does not have, so in
+`signoff/grovemix.toml` it runs only with `--schematic`.
 | array | .ac at 700 MHz at the eight frozen codes of both LNTAs, each output through C_AC into the mixer with its LO0 switches held on | sbr_db from the DFT fundamentals of the I and Q gains (array_iq_balance in `signoff/gm_array.toml`), gain and phase error |
 | lo_skew, tia_gain | block benches for the mismatch samples | I/Q phase and gain error of the LO and the TIAs, and the sideband rejection each allows |
 
