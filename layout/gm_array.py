@@ -151,17 +151,19 @@ class Drawer:
         self.box(M1, x - 0.105, y - h, x + 0.105, y + h)
         self.box(M2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
+    # a via between a vertical wire and a horizontal track: each metal's end enclosure lies along its run
+    def via_cross(self, cut, vertical, horizontal, x, y):
+        self.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(vertical, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+        self.box(horizontal, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
     # Via2 between a vertical Metal2 wire and a horizontal Metal3 track
     def via2(self, x, y):
-        self.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(M2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-        self.box(M3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+        self.via_cross(VIA2, M2, M3, x, y)
 
     # Via3 between a horizontal Metal3 track and a vertical Metal4 line
     def via3(self, x, y):
-        self.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(M3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-        self.box(M4, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+        self.via_cross(VIA3, M4, M3, x, y)
 
     def via4(self, x, y):
         self.box(VIA4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
