@@ -96,14 +96,16 @@ operating point converged by gmin stepping at fast_hot and in six of the typical
 stepping at typical, slow_cold and in the other two samples, with no transient fallback, because the
 whole-branch decks give every node 10 GΩ to ground.
 
-Recorded runs apart from CI are in doc/results. gate_overlap.md (`make overlap`) is on the extracted
-array. The others were made on the schematic array: crossed.md (`make crossed`, where every TIA row and
-the mixer R_on hold at four crossed corners), mismatch.md (`make mismatch-blocks`, on the first-cut
-circuits, with the LO generator's quadrature spread as the largest), corner_samples.md (every sample
-at slow_cold and fast_hot over 30 dB, worst 34.9 dB), window.md, startup.md and reltol.md. On the
-extracted array, the eight samples at slow_cold were run with the make target's command and all meet
-30 dB (worst 30.5 dB in sample 3, with settle_mv up to 22.5 mV in sample 6); those at fast_hot were not
-run, and both are listed in `signoff/pending` rather than recorded in corner_samples.md.
+Recorded runs apart from CI are in doc/results. gate_overlap.md (`make overlap`) and corner_samples.md
+(`make corner-samples` on a clean clone of c964541; the array drawn at 9482b22 has the same shapes
+on every layer, by an XOR of the two GDS) are on the extracted array: every one of the eight
+samples at slow_cold and at fast_hot meets 30 dB, the worst being 30.49 dB (slow_cold, sample 3) and
+33.52 dB (fast_hot, sample 1), with spur_db down to 9.10 dB; that run took 94.5 minutes of wall time
+and 407 CPU-minutes on 8 cores, shared for 28 minutes with the README's main command and for 20
+minutes with two other whole-branch runs. The others were made on the schematic array: crossed.md (`make
+crossed`, where every TIA row and the mixer R_on hold at four crossed corners), mismatch.md (`make
+mismatch-blocks`, on the first-cut circuits, with the LO generator's quadrature spread as the largest),
+window.md, startup.md and reltol.md.
 
 ## Run times
 
