@@ -115,7 +115,9 @@ the schematic array did. Read from the process table, a whole-branch run takes 1
 (concurrent at typical about 19.5, gain and concurrent at slow_cold 21 to 23), against the 6
 CPU-minute aim, so the whole-branch benches allow 60 minutes a run. `.ci/run` on a clean clone of 74bb96b took 88.5 minutes of wall time and 426
 CPU-minutes with an empty HOME on 8 cores, while one other whole-branch run shared the cores for its
-first 40 minutes and the README's main command on a fresh clone for its last 28.
+first 40 minutes and the README's main command on a fresh clone for its last 28. On a clean clone of d2c6b93 it
+took 78.3 minutes of wall time and 404 CPU-minutes with an empty HOME, while one other whole-branch
+run shared the cores for about 30 minutes.
 A reltol of 1e-3 halves
 a run but moves sbr_db by more than the 1 dB bound (doc/attempts/run-time-1.md, run-time-2.md and
 reltol-1.md). The run time is an open item in `signoff/pending`.
