@@ -8,8 +8,8 @@ The spur does not come from the signal. With both test tones 6 dB lower (−46 d
 
 It is a product of the sequence, not of the bias rails. With VCN, VCP, VMID, VCM, VBN and VBP each held by an ideal 100 nF capacitor it is still 17.3 dB below the carrier at typical (one run, extracted array).
 
-The LNTA outputs carry it. Their differential voltage holds, apart from the converted carriers (4.4 mV at 710 and 720 MHz), odd harmonics of F_IF that the signal does not set: 11 mV at 150 MHz, 1.1 to 1.5 mV at 450 MHz, 1.2 to 1.5 mV at 750 MHz, 4.3 to 5.1 mV at 1050 and 1350 MHz (the same in both runs, within 0.07 mV). The 750 MHz line is 5·F_IF; the mixers take it to 5·F_IF − F_LO = 50 MHz, where it leaks into z1 and z2. The 1050 and 1350 MHz lines are the 7th and 9th harmonics that eight-step weights leave and land nowhere near baseband. A current that follows the sine weights has no 3rd or 5th harmonic, so the 450 and 750 MHz lines come from a current that does not follow them. The cells' n/p imbalance follows the weights if it is the same in every cell, so the likelier sources, not yet measured, are the charge that each code edge puts on the outputs and the skew between the groups' edges.
+The LNTA outputs carry it. Their differential voltage holds, apart from the converted carriers (4.4 mV at 710 and 720 MHz), odd harmonics of F_IF that the signal does not set: 11 mV at 150 MHz, 1.1 to 1.5 mV at 450 MHz, 1.2 to 1.5 mV at 750 MHz, 4.3 to 5.1 mV at 1050 and 1350 MHz (the same in both runs, within 0.07 mV). Two of these lines reach 50 MHz: the 750 MHz line (5·F_IF) through the LO's fundamental, 5·F_IF − F_LO, and the 1350 MHz line (9·F_IF, which eight-step weights leave) through the LO's second harmonic, 2·F_LO − 9·F_IF, which a differential four-phase mixer rejects only as far as its switches and phases match. Which of the two sets the spur has not been measured. A current that follows the sine weights has no 3rd or 5th harmonic, so the 450 and 750 MHz lines come from a current that does not follow them. The cells' n/p imbalance follows the weights if it is the same in every cell, so the likelier sources, not yet measured, are the charge that each code edge puts on the outputs and the skew between the groups' edges.
 
 ## Fix
 
-Not found yet. The row stays in `signoff/pending` with its figures. The next attempt should measure the 5·F_IF line of one LNTA's output current at each code edge (array bench with the sequencer running) before changing the cell.
+Not found yet. The row stays in `signoff/pending` with its figures. The next attempt should first part the two paths (for example by moving F_LO's second harmonic with a duty-cycle error on purpose in a copy, or by reading the 750 and 1350 MHz lines of one LNTA's output current with the sequencer running) before changing the cell or the mixer.
