@@ -64,6 +64,9 @@ XMIXR ron_in vcm gate_on 0 0 0 ron_out vcm vcm vcm 0 mixer
 set num_threads=1
 save LO0 LO90 LO180 LO270 vdd_lo vcm ron_in ron_out i(vddlo) @n.xmixr.xm0p.nsg13_lv_nmos[vth]
 tran 1p 13n 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata lo_phases.txt v(LO0) v(LO90) v(LO180) v(LO270)
 
 * measure over four LO periods after three periods of settling
 let tlo = 1/0.7e9

@@ -8,13 +8,13 @@ grovemix start-up from a supply ramp
 vdd vdd 0 pwl(0 0 10n {vdd})
 
 .tran 50p 1u 0 20p
-.save v(xdut.vbn) v(xdut.vbp) v(xdut.gn) v(xdut.gp) v(xdut.vcn) v(xdut.vcp) v(xdut.vmid) v(xdut.vcm)
+.save v(xdut.vbn) v(xdut.vbp) v(xdut.xlnta.gn) v(xdut.xlnta.gp) v(xdut.vcn) v(xdut.vcp) v(xdut.vmid) v(xdut.vcm)
 .save v(xdut.out_ip) v(xdut.out_in) v(xdut.out_qp) v(xdut.out_qn)
 .save v(bb_ii_p) v(bb_ii_n) v(bb_iq_p) v(bb_iq_n) v(bb_qi_p) v(bb_qi_n) v(bb_qq_p) v(bb_qq_n)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt v(xdut.vbn) v(xdut.vbp) v(xdut.gn) v(xdut.gp) v(xdut.vcn) v(xdut.vcp) v(xdut.vmid) v(xdut.vcm) v(xdut.out_ip) v(xdut.out_in) v(xdut.out_qp) v(xdut.out_qn) v(bb_ii_p) v(bb_ii_n) v(bb_iq_p) v(bb_iq_n) v(bb_qi_p) v(bb_qi_n) v(bb_qq_p) v(bb_qq_n)
+wrdata waves.txt v(xdut.vbn) v(xdut.vbp) v(xdut.xlnta.gn) v(xdut.xlnta.gp) v(xdut.vcn) v(xdut.vcp) v(xdut.vmid) v(xdut.vcm) v(xdut.out_ip) v(xdut.out_in) v(xdut.out_qp) v(xdut.out_qn) v(bb_ii_p) v(bb_ii_n) v(bb_iq_p) v(bb_iq_n) v(bb_qi_p) v(bb_qi_n) v(bb_qq_p) v(bb_qq_n)
 .endc
 .end

@@ -1,9 +1,7 @@
 * grovemix branch
-.subckt grovemix RF CKP CKN IREF EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7
-+ BB_II_P BB_II_N BB_IQ_P BB_IQ_N BB_QI_P BB_QI_N BB_QQ_P BB_QQ_N VDD VSS
 
-* bias
-xbias IREF VBN VBP VCN VCP VMID VCM IBT0 IBT1 IBT2 IBT3 VDD VSS bias
+* LNTA pair: RF coupling, gate bias, the array, its rails' decoupling and output bias
+.subckt lnta RF VBN VBP VCN VCP VMID EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 OUT_IP OUT_IN OUT_QP OUT_QN VDD VSS
 
 * RF coupling and gate bias
 * C_cn and C_cp sit in series with about 2 pF and 0.6 pF of gate; 15 pF and 8 pF lose under 1 dB there.
@@ -24,6 +22,16 @@ xrdc_ip OUT_IP VMID VSS rsil w=1u l=142u
 xrdc_in OUT_IN VMID VSS rsil w=1u l=142u
 xrdc_qp OUT_QP VMID VSS rsil w=1u l=142u
 xrdc_qn OUT_QN VMID VSS rsil w=1u l=142u
+.ends lnta
+
+.subckt grovemix RF CKP CKN IREF EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7
++ BB_II_P BB_II_N BB_IQ_P BB_IQ_N BB_QI_P BB_QI_N BB_QQ_P BB_QQ_N VDD VSS
+
+* bias
+xbias IREF VBN VBP VCN VCP VMID VCM IBT0 IBT1 IBT2 IBT3 VDD VSS bias
+
+* LNTA pair
+xlnta RF VBN VBP VCN VCP VMID EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 OUT_IP OUT_IN OUT_QP OUT_QN VDD VSS lnta
 
 * AC coupling to the mixers, 23 ohm at 700 MHz
 xcac_ip OUT_IP MIX_IP cap_cmim w=82u l=82u

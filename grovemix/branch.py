@@ -80,7 +80,7 @@ class Run:
         return measure.folding_rejection_db(self.time, self.rf, self.z_low, wanted, folded, self.start, LENGTH)
 
 
-STARTUP_NODES = ("vbn", "vbp", "gn", "gp", "vcn", "vcp", "vmid", "vcm", "out_ip", "out_in", "out_qp", "out_qn")
+STARTUP_NODES = ("vbn", "vbp", "xlnta.gn", "xlnta.gp", "vcn", "vcp", "vmid", "vcm", "out_ip", "out_in", "out_qp", "out_qn")
 STARTUP_TOLERANCE = 1e-3
 
 
@@ -93,7 +93,7 @@ def startup_figures(table, step=20e-12, tail=100e-9):
     the tolerance there has not settled within the run, whatever its settling time reads.
     """
     time = waves.column(table, "time")
-    nodes = {name: waves.column(table, f"v(xdut.{name})") for name in STARTUP_NODES}
+    nodes = {name.split(".")[-1]: waves.column(table, f"v(xdut.{name})") for name in STARTUP_NODES}
     nodes |= {f"cm_{name.lower()}": (waves.column(table, f"v(bb_{name.lower()}_p)") + waves.column(table, f"v(bb_{name.lower()}_n)")) / 2
               for name in OUTPUTS}
     span, back = int(round(SETTLE_SPAN / step)), int(round(tail / step))

@@ -2,47 +2,16 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import waves
+from . import blocks, model_bench, waves
 from .branch import LENGTH, START, Run
 from .measure import MeasureError
+from .spice import KIT_CELLS, ROOT, SimulationError, body, simulate
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEQUENCER_VVP = ROOT / "build" / "sequencer.vvp"
 SEQUENCER_CELLS = ROOT / "build" / "sequencer_cells.spice"
-
-# ngspice reports these and runs on
-TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"unable to open|could not find|undefined parameter|measure .* failed|failed!", re.I | re.M)
-
-
-class SimulationError(RuntimeError):
-    """ngspice did not give a result that can be trusted."""
-
-
-def inline(path, seen=()):
-    """The deck's lines with the project's own .include files read in, and $ROOT written out."""
-    path = Path(path).resolve()
-    if path in seen:
-        raise SimulationError(f"{path} includes itself")
-    lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
-        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
-        if match and not match[1].startswith(("/", "$")):
-            lines += inline(path.parent / match[1], (*seen, path))
-        else:
-            lines.append(line)
-    return lines
-
-
-def body(deck):
-    """A deck without its title line and .end, to follow a header."""
-    lines = inline(deck)
-    return [line for line in lines[1:] if line.strip().lower() != ".end"]
 
 
 def link_cosim(lines, folder):
@@ -53,21 +22,6 @@ def link_cosim(lines, folder):
     place.unlink(missing_ok=True)
     place.symlink_to(SEQUENCER_VVP)
     return [line.replace(str(SEQUENCER_VVP), "./sequencer.vvp") for line in lines]
-
-
-def simulate(name, lines, folder):
-    """Run one deck in the folder and return its log."""
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n.end\n")
-    print(f"running {deck.name} in {folder}", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    trouble = TROUBLE.search(log)
-    if done.returncode or trouble:
-        reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
-        raise SimulationError(f"{name} failed ({reason}); see {folder / name}.log")
-    return log
 
 
 def sequencer_mw(header, vdd, folder):
@@ -97,6 +51,11 @@ def main():
     branch = run.supply_mw(vdd)
     sequencer = sequencer_mw(header, vdd, folder)
 
+    # the model's own block runs at this corner
+    parameters = blocks.simulate_parameters(folder, header, netlist, os.environ["SIGNOFF_TEMP"])
+    model_low = model_bench.carrier(parameters, model_bench.CARRIERS["low"][1])[0]
+    model_high = model_bench.carrier(parameters, model_bench.CARRIERS["high"][1])[0]
+
     print(f"settle_mv = {run.settle_mv():.6g}")
     print(f"cg_low_db = {low:.6g}")
     print(f"cg_high_db = {high:.6g}")
@@ -104,6 +63,9 @@ def main():
     print(f"branch_power_mw = {branch:.6g}")
     print(f"sequencer_power_mw = {sequencer:.6g}")
     print(f"power_mw = {branch + sequencer:.6g}")
+    print(f"model_cg_low_db = {model_low:.6g}")
+    print(f"model_cg_high_db = {model_high:.6g}")
+    print(f"model_error_db = {max(abs(model_low - low), abs(model_high - high)):.6g}")
 
 
 if __name__ == "__main__":
