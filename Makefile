@@ -9,7 +9,7 @@ LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed mismatch-blocks clean freeze-exit layout overlap layout-png
+.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed mismatch-blocks clean freeze-exit layout overlap layout-png tester sequencer-bench
 
 all: build/sequencer.vvp build/sequencer_cells.spice layout
 
@@ -115,6 +115,17 @@ mismatch-blocks: all
 	$(SIGNOFF) sim -j 2 signoff/grovemix.toml lo_skew --corner typical,slow_cold --samples 8
 	$(SIGNOFF) sim -j 2 signoff/grovemix.toml tia_gain --corner typical,slow_cold --samples 8
 	$(PYTHON) -m grovemix.mismatch doc/results/mismatch.md
+
+# tester procedure on the extracted array's frozen codes, beside the folding bench, recorded in doc/results
+tester: all
+	@mkdir -p doc/results
+	$(SIGNOFF) sim -j 3 signoff/gm_array.toml array --corner typical,slow_cold,fast_hot --samples 0 --out build/signoff/tester_array
+	-$(SIGNOFF) sim -j 3 signoff/grovemix.toml folding --corner typical,slow_cold,fast_hot --samples 0 --out build/signoff/tester_folding
+	$(PYTHON) -m grovemix.record tester doc/results/tester.md
+
+# sequencer testbench and reset test
+sequencer-bench:
+	scripts/sequencer_bench
 
 clean:
 	rm -rf build

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import model
+
 RUNS = Path("build/signoff")
 SAMPLES = 8
 CORNERS = ("typical", "slow_cold")
@@ -120,7 +122,8 @@ def document():
         "",
         "Each block that sets the I/Q balance of the branch was simulated alone, on its own bias block, with its",
         "real source network and its next stage as the load, in 8 fixed-seed mismatch samples (seeds 1 to 8).",
-        "Every figure below is from the schematic netlists, with estimated wire loads and no extraction. The",
+        "The array bench runs on the drawn array's extracted netlist (fingers merged), the others on the",
+        "schematic netlists with estimated wire loads. The",
         f"circuits were those of commit {circuits_commit()}. The circuits may have changed since, so rerun",
         "`make mismatch-blocks` before you rely on a figure. It runs these commands:",
         "",
@@ -186,8 +189,45 @@ def document():
         "The specification sets 30 dB in every sample at every corner. The mixers' own switch mismatch, the",
         "enable skew, and the C_AC and R_DC of the branch outside these benches are not included.",
         "",
+        *prediction(runs),
         "This file is written by `python3 -m grovemix.mismatch` from the runs' own logs.",
     ]
+    return lines
+
+
+def branch_samples(corner):
+    """sbr_db of the whole branch's mismatch samples at the corner, where a run of them is in build/."""
+    places = {"typical": "grovemix/spec/concurrent/typical_sample_{}", "slow_cold": "samples_slow_cold/spec/concurrent/slow_cold_sample_{}"}
+    found = []
+    for sample in range(1, SAMPLES + 1):
+        log = RUNS / places[corner].format(sample) / "post.log"
+        if not log.is_file():
+            return None
+        found.append(figures(log)["sbr_db"])
+    return found
+
+
+def prediction(runs):
+    """The model's sideband rejection of each sample, from the blocks' errors added, beside the branch's samples."""
+    lines = ["## Model prediction", "",
+             "The model adds the Q-path errors of the array, the LO and the TIA pair II and QQ of one sample number",
+             "and takes the image rejection of the sum. Because a seed draws different devices in each bench, the",
+             "eight predictions are a distribution to compare with the branch's samples, not sample by sample.", "",
+             "| Corner | predicted sbr_db, each sample | least | median | branch samples, least | median |",
+             "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        predicted = []
+        for array, lo, tia in zip(runs["array", corner], runs["lo_gen", corner], runs["TIAs", corner]):
+            gain = (array["gain_error_pct"] + lo["lo_gain_error_pct"] + tia["ii_qq_gain_error_pct"]) / 100
+            phase = array["phase_error_deg"] + lo["lo_phase_error_deg"] + tia["ii_qq_phase_error_deg"]
+            predicted.append(model.sideband_rejection_db(gain, phase))
+        branch = branch_samples(corner)
+        measured = (f"{min(branch):.1f} | {statistics.median(branch):.1f}" if branch
+                    else "not in build/ | not in build/")
+        lines.append(f"| {corner} | {', '.join(f'{value:.1f}' for value in predicted)} | {min(predicted):.1f} | "
+                     f"{statistics.median(predicted):.1f} | {measured} |")
+    lines += ["", "The branch's samples are read from the run folders of `signoff run` (typical) and",
+              "`make corner-samples` (slow_cold) where they are in build/.", ""]
     return lines
 
 

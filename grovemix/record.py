@@ -4,6 +4,9 @@ import re
 import sys
 from pathlib import Path
 
+from . import tester as procedure
+from .measure import MeasureError
+
 RUNS = Path("build/signoff")
 RELTOL_LIMIT_DB = 1.0
 WINDOW_LIMIT_DB = 1.0
@@ -208,7 +211,35 @@ def overlap(target):
     return lines
 
 
-RECORDS = {"overlap": overlap, "startup": startup, "reltol": reltol, "window": window, "samples": samples, "crossed": crossed}
+def tester(target):
+    """The tester procedure on the extracted array's frozen codes, beside the transistor figures."""
+    lines = ["# Tester procedure on the extracted array", "",
+             "The array bench (`signoff/gm_array.toml`, Magic's extraction of the drawn array, .ac at 700 MHz at",
+             "each frozen code) stands in for a tester's frozen-code readings. The tester procedure turns its",
+             "complex gains into weight errors and predicts the folding and sideband rejection with the model. The",
+             "transistor figures beside them are the array bench's own I/Q balance and the folding bench of the",
+             "whole branch on the extracted array (merged fingers) with the schematics of the other blocks. The",
+             "run is `make tester`.", "",
+             "| Corner | sbr_db predicted | array_iq_balance (array bench) | fold_650_db predicted | fold_650_db (folding bench) | fold_350_db predicted | fold_1950_db predicted |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in ("typical", "slow_cold", "fast_hot"):
+        folder = RUNS / f"tester_array/spec/array/{corner}"
+        try:
+            predicted = procedure.figures(procedure.records_from_array(folder / "gains.txt"))
+        except MeasureError as error:
+            raise SystemExit(f"tester procedure failed at {corner}: {error}") from None
+        balance = figures(folder / "post.log")["sbr_db"]
+        folding = RUNS / f"tester_folding/spec/folding/{corner}/post.log"
+        fold = f"{figures(folding)['fold_650_db']:.2f}" if folding.is_file() else "not run to the end"
+        lines.append(f"| {corner} | {predicted['sbr_db']:.2f} | {balance:.2f} | {predicted['fold_650_db']:.2f} | {fold} | "
+                     f"{predicted['fold_350_db']:.2f} | {predicted['fold_1950_db']:.2f} |")
+    lines += ["", "The predicted folding takes each code's gain at 700 MHz for the tone's frequency too, and keeps the",
+              "strongest folding path alone, as the article's expression does, so an ideal branch reads 19.08 dB at",
+              "650 MHz where every path together gives about 18.75 dB."]
+    return lines
+
+
+RECORDS = {"tester": tester, "overlap": overlap, "startup": startup, "reltol": reltol, "window": window, "samples": samples, "crossed": crossed}
 
 
 def main(argv):
