@@ -23,35 +23,39 @@ module sequencer (
     endcase
   endfunction
 
-  // Synchronize test_freeze
+  // Synchronize test_freeze, and register the counter's next-state choice
+  // test_code is loaded in the first clock of a synchronized freeze only, then the count is held.
+  // Loading on every frozen clock would let a code change during the synchronizer's delay after
+  // test_freeze falls capture a mix of two codes, which is an illegal Johnson state that cycles for ever.
+  // The choice of run, hold or load, and the code to load, are registered one clock ahead of their use,
+  // so that the counter's next state is one AND-OR gate at the slow library.
   logic [1:0] freeze_sync;
-  logic       freeze_held;
+  logic       run;
+  logic       hold;
+  logic [3:0] loaded;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       freeze_sync <= 2'b00;
-      freeze_held <= 1'b0;
+      run <= 1'b1;
+      hold <= 1'b0;
+      loaded <= 4'b0000;
     end else begin
       freeze_sync <= {freeze_sync[0], test_freeze};
-      freeze_held <= freeze_sync[1];
+      run <= ~freeze_sync[0];
+      hold <= freeze_sync[0] & freeze_sync[1];
+      loaded <= (freeze_sync[0] & ~freeze_sync[1]) ? johnson(test_code) : 4'b0000;
     end
-
-  // test_code is loaded in the first clock of a synchronized freeze only, then the count is held.
-  // Loading on every frozen clock would let a code change during the synchronizer's delay after
-  // test_freeze falls capture a mix of two codes, which is an illegal Johnson state that cycles for ever.
-  wire load = freeze_sync[1] & ~freeze_held;
-  wire hold = freeze_sync[1] & freeze_held;
 
   // Count
   logic [3:0] count;
+  wire  [3:0] shifted = {count[2:0], ~count[3]};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       count <= 4'b0000;
-    else if (load)
-      count <= johnson(test_code);
-    else if (!hold)
-      count <= {count[2:0], ~count[3]};
+    else
+      count <= loaded | ({4{hold}} & count) | ({4{run}} & shifted);
 
   // Decode one window per enable
   wire [7:0] window = {
