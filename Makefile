@@ -9,7 +9,7 @@ LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed mismatch-blocks clean freeze-exit layout overlap layout-png tester sequencer-bench
+.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed mismatch-blocks clean freeze-exit layout overlap layout-png tester sequencer-bench plots flow
 
 all: build/sequencer.vvp build/sequencer_cells.spice layout
 
@@ -122,6 +122,15 @@ tester: all
 	$(SIGNOFF) sim -j 3 signoff/gm_array.toml array --corner typical,slow_cold,fast_hot --samples 0 --out build/signoff/tester_array
 	-$(SIGNOFF) sim -j 3 signoff/grovemix.toml folding --corner typical,slow_cold,fast_hot --samples 0 --out build/signoff/tester_folding
 	$(PYTHON) -m grovemix.record tester doc/results/tester.md
+
+# datasheet plots from a signoff run of the branch
+SIGNOFF_RUN ?= build/signoff/grovemix
+plots:
+	$(PYTHON) scripts/plots.py $(SIGNOFF_RUN) --out doc
+
+# sequencer through the stock OpenROAD flow, timed at the slow and fast libraries
+flow:
+	flow/run
 
 # sequencer testbench and reset test
 sequencer-bench:
