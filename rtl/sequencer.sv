@@ -49,13 +49,12 @@ module sequencer (
 
   // Count
   logic [3:0] count;
-  wire  [3:0] shifted = {count[2:0], ~count[3]};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       count <= 4'b0000;
     else
-      count <= loaded | ({4{hold}} & count) | ({4{run}} & shifted);
+      count <= loaded | ({4{hold}} & count) | ({4{run}} & {count[2:0], ~count[3]});
 
   // Decode one window per enable
   wire [7:0] window = {
