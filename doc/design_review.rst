@@ -111,7 +111,11 @@ Where a covering run names a part that is not built yet, the fault is also liste
        slow library with a 5% derate.
      - The synchronized test_freeze loads the Johnson counter, so the multiplexer sits only in
        the counter's next state. One two-input gate per decode. test_code is a false path.
-     - ``logic_slack_slow`` (sequencer flow, later part).
+     - ``logic_slack_slow`` (``flow`` bench). The routed counter still missed setup by 0.10 ns at
+       the slow library, because its next state decoded the freeze on the way (three gates behind
+       registers that take 0.55 ns of the 0.833 ns period). The choice of run, hold or load and the
+       code to load are now registered a clock ahead, so the next state is one AND-OR per bit, and
+       the worst slack is 6.5 ps.
    * - 13
      - medium
      - The phase allocation added 3 ps at 700 MHz and 10 ps at 150 MHz wrongly; at 3σ it gives
@@ -130,10 +134,13 @@ Where a covering run names a part that is not built yet, the fault is also liste
      - The placed and routed sequencer can delay some enables against others. A 67 ps delay of
        the four Q enables is 3.6° at 150 MHz and limits sideband rejection to 30 dB, while the
        whole-branch runs (RTL behind eight like buffers) and the flow's slack rows all pass.
-     - The flow script must fail when the routed clock-to-enable delays, with their loads, spread
-       by more than 10 ps at either library, and the whole-branch runs must apply the routed
-       delays to the eight enables.
-     - Sequencer flow (later part); listed in ``signoff/pending``.
+     - The flow script builds each enable's register and driver chain as one lane at the die's edge
+       beside its pin, one chain for each group's load, and prints the spread of the routed
+       delays at both libraries, which two project rows hold to 10 ps. The stock flow alone gave
+       about 67 ps; the lanes give 4.9 ps (slow) and 4.3 ps (fast). The whole-branch runs do not yet
+       apply the routed stage to the enables.
+     - ``enable_spread_slow`` and ``enable_spread_fast`` rows (``flow`` bench); the routed stage in
+       the whole-branch runs is listed in ``signoff/pending``.
    * - R2
      - high
      - Only the array bench sees the extracted array, alone and at frozen codes. The

@@ -1,5 +1,6 @@
 """Writes doc/results/mismatch.md from the block benches' mismatch runs."""
 
+import csv
 import math
 import re
 import statistics
@@ -197,14 +198,20 @@ def document():
 
 def branch_samples(corner):
     """sbr_db of the whole branch's mismatch samples at the corner, where a run of them is in build/."""
-    places = {"typical": "grovemix/spec/concurrent/typical_sample_{}", "slow_cold": "samples_slow_cold/spec/concurrent/slow_cold_sample_{}"}
-    found = []
-    for sample in range(1, SAMPLES + 1):
-        log = RUNS / places[corner].format(sample) / "post.log"
-        if not log.is_file():
+    if corner == "typical":
+        table = RUNS / "grovemix/spec/values.csv"
+        if not table.is_file():
             return None
-        found.append(figures(log)["sbr_db"])
-    return found
+        with table.open() as handle:
+            found = {line["where"]: float(line["value"]) for line in csv.DictReader(handle) if line["row"] == "sbr_mismatch"}
+        wanted = [f"typical_sample_{sample}" for sample in range(1, SAMPLES + 1)]
+        if any(where not in found for where in wanted):
+            raise SystemExit(f"{table} does not hold all {SAMPLES} samples of sbr_mismatch")
+        return [found[where] for where in wanted]
+    logs = [RUNS / f"samples_{corner}/spec/concurrent/{corner}_sample_{sample}/post.log" for sample in range(1, SAMPLES + 1)]
+    if not all(log.is_file() for log in logs):
+        return None
+    return [figures(log)["sbr_db"] for log in logs]
 
 
 def prediction(runs):
@@ -226,8 +233,8 @@ def prediction(runs):
                     else "not in build/ | not in build/")
         lines.append(f"| {corner} | {', '.join(f'{value:.1f}' for value in predicted)} | {min(predicted):.1f} | "
                      f"{statistics.median(predicted):.1f} | {measured} |")
-    lines += ["", "The branch's samples are read from the run folders of `signoff run` (typical) and",
-              "`make corner-samples` (slow_cold) where they are in build/.", ""]
+    lines += ["", "The branch's samples are those of `signoff run signoff/grovemix.toml` (typical, its values.csv)",
+              "and of `make corner-samples` (slow_cold), read from build/ where they are there.", ""]
     return lines
 
 
