@@ -70,9 +70,11 @@ that the array was the project's extracted netlist in every whole-branch run.
 | TIA common-mode phase margin | ≥ 45° | 64.7 | 71.8 | 55.4 | | none | tia_loop |
 | TIA start-up, later of two starts | ≤ 50 ns | 42.1 | 40.9 | 42.8 | | none | tia_start |
 | Sequencer codes out of order after freeze | 0 | 0 | | | | none | freeze_exit |
-| Noise figure (model) | ≤ 8.5 dB | not built | | | | | model |
-| Model less transistors, conversion gain | ≤ 1 dB | not built | | | | | gain |
-| Sequencer testbench, reset, routing and slack | 0, 0, 0, ≥ 0 ns | not built | | | | | sequencer, flow |
+| Noise figure (model, estimate from .noise) | ≤ 8.5 dB | 9.05 | 9.56 | 9.14 | | extracted (block runs) | model |
+| Model less transistors, conversion gain | ≤ 1 dB | 0.58 | 0.68 | 0.32 | | extracted | gain |
+| Sequencer testbench failures, enable bits unknown after reset | 0, 0 | 0, 0 | | | | none | sequencer |
+| Routed sequencer: routing violations, worst slack at the slow and fast libraries | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.0065, 0.1629 | | | | routed | flow |
+| Routed enable spread at the slow and fast libraries (project row) | ≤ 10 ps | 4.86, 4.25 | | | | routed | flow |
 
 Every transistor row of the specification is met at the three corners and in the eight typical
 samples on the extracted array. The stretch rows gate nothing: the sideband rejection misses 39 dB at
@@ -163,6 +165,68 @@ While you design, run one bench at one corner, for example
 | `make startup` | whole branch from a supply ramp, recorded in doc/results/startup.md |
 | `make reltol` | concurrent bench at a tenfold tighter reltol, recorded in doc/results/reltol.md |
 | `make freeze-exit` | sequencer testbench that leaves freeze while test_code moves |
+| `make sequencer-bench` | sequencer testbench against its reference model, and the reset test |
+| `make tester` | the tester procedure on the extracted array's frozen codes at the three corners, beside the folding bench, recorded in doc/results/tester.md |
+| `make plots` | the datasheet's plots, from the output folder of `signoff run signoff/grovemix.toml` |
+
+## Model
+
+`grovemix/model.py` holds the branch's theory after Section III of the article: the quantized sine
+weights and their IF harmonics, the folding rejection of a tone folded by an IF or an LO harmonic,
+the sideband rejection from gain and phase imbalance, the conversion gain from block parameters and
+the noise factor with quantized weights. Its tests reproduce the specification's known answers (the
+ideal-sine noise factor of 4.40 dB, a quantized noise figure that does not rise from M = 4 to 32,
+folding rejection of 19.1, 16.9 and 9.5 dB at 650, 350 and 1950 MHz, and 37.6 dB for 2% and 1° of
+imbalance).
+
+The model bench (`grovemix/model_bench.py`) takes the model's parameters at its corner from block
+runs on the extracted array and the other blocks' schematics, in `grovemix/blocks.py`:
+
+| Block run | Deck | Parameters |
+|---|---|---|
+| array at its eight frozen codes, the RF node from 50 Ω into the termination, each output through C_AC into a mixer with its LO0 switches on and the TIA's input capacitors behind them | benches/model_array.sp (.op, .ac at 560, 710 and 860 MHz, .noise) | each LNTA's G_m per code at the RF node, the gate coupling, each noise contributor at LNTA-I's output, and the LNTA side's impedance at F_LO |
+| LO generator with both mixers | benches/lo_phases.sp (transient) | the gap between the phases at the switch threshold, so the LO duty |
+| one TIA fed through a switch held on and the LNTA side as the mixer translates it, 2/sinc²(π/4) times its impedance at F_LO | benches/model_tia.sp (.op, .ac, .noise at 10 MHz) | the transimpedance, the switch's R_on, and the TIA's own output noise |
+
+The noise figure is an estimate from .noise: each contributor's density at a frozen code is carried
+through the codes' gains, the LO windows and the TIAs to the combined output and compared with the
+source's own noise at the carrier, at 290 K. `gamma_cell`, `zt_ohm`, `lo_duty` and every `share_`
+figure are printed with it. The gain bench runs the same block simulations at its corner and prints
+`model_error_db`, the larger over both carriers of the model's conversion gain less its own. The model
+reads 0.1 to 0.7 dB above the transistors.
+
+The model's noise figure misses the specification's 8.5 dB at every corner (9.05 dB at typical, 9.56
+dB at slow_cold). The cells (G_m,pk of 51 mS at the RF node, γ of 0.9) and the TIAs, whose noise gain
+is set by the LNTA side's impedance at F_LO, contribute most. Three attempts on the TIAs and R_DC
+(doc/attempts/nf-1.md to nf-3.md) reached 8.70 dB at slow_cold, so the array's G_m,pk must also grow.
+The planted fault that ties the array's pMOS gates to GN (tests/faults/lnta_pmos_bias.patch) raises the
+figure to 12.26 dB, but it is not a `[[fault]]` entry yet, because the row it would turn is not met.
+
+The tester procedure, `python3 -m grovemix.tester RECORDS`, reads a tester's frozen-code gain and phase
+records (the format is in doc/datasheet.md) and prints each code's weight error and the folding and
+sideband rejection that they predict. `make tester` runs it on the array bench's frozen codes of the
+extracted array and records it beside the transistor figures in doc/results/tester.md.
+
+## Sequencer
+
+`rtl/sequencer.sv` is a four-bit Johnson counter at 1.2 GHz with a two-flop synchronizer on
+test_freeze and registered enables. Its self-checking testbench (benches/sequencer_tb.sv) compares
+every enable, shortly after each clock edge, with a reference model that takes the weights from the
+quantized sine, and checks that all eight move on one edge, freeze at each code, leave freeze while
+test_code moves, and reset. The reset test (benches/sequencer_reset_tb.sv) counts enable bits that
+are X or Z from the first clock of reset through 20 clocks after it. `scripts/sequencer_bench` runs
+both in Icarus.
+
+`flow/run` takes the sequencer through the kit's stock OpenROAD flow and times the routed layout at
+the kit's slow and fast libraries with a 5% derate (flow/README.md). Each enable leaves through a lane
+of its own, its register and a driver chain at the die's edge beside its pin, so that the routed
+clock-to-enable delays of the eight enables spread by 4.9 ps (slow) and 4.3 ps (fast) with the enable
+lines' loads. The whole-branch benches still drive the array through eight sg13g2_buf_4, and these do
+not match the lanes: by the kit's typical Liberty tables with the same loads, a sg13g2_buf_4 drives a
+B line about 100 ps (rising) and 80 ps (falling) ahead of an A line. The I and Q lines of a group carry
+the same load, so this skew shapes both LNTAs' staircases alike and does not unbalance them, but the
+benches' windows are not the product's until the routed stage drives the lines (listed in
+`signoff/pending`).
 
 ## Layout
 
@@ -215,13 +279,15 @@ the largest drift across the window of a TIA output common mode, an LNTA output 
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| gain (command) | 560 and 860 MHz, and a short run of the kit-cell sequencer for its power | cg_low_db, cg_high_db, cg_flatness_db, power_mw |
+| gain (command) | 560 and 860 MHz, a short run of the kit-cell sequencer for its power, and the model's block runs | cg_low_db, cg_high_db, cg_flatness_db, power_mw, model_error_db |
 | concurrent | 560 and 870 MHz | sbr_db, sir_db, spur_db |
 | concurrent_late | the concurrent bench, 50 ns longer | its figures in the usual window and in one 50 ns later |
 | folding | 560 and 660 MHz | fold_650_db |
 | tia_loop | one TIA with its input network and loads, loop broken by double injection | pm_deg, cm_pm_deg |
 | tia_start | one TIA from outputs at VDD and from a 10 ns supply ramp | settle_ns |
 | freeze_exit (command) | Icarus testbench of the sequencer | freeze_exit_errors |
+| sequencer (command) | Icarus testbench of the sequencer against a reference model of the code table, and a reset test that starts from registers at X | bench_failures, reset_unknowns |
+| model (command) | .op, .ac and .noise of the array at its frozen codes, the LO generator's phases and one TIA, put together by the model | nf_db, the model's conversion gain and every noise share |
 | lo_phases, array_dc, bias_rails, gm_cell | block benches, held to no row | LO edges and gaps, array levels and G_m, rail ripple and shift, cell switching times and charge |
 
 gm_cell probes nodes inside the schematic's cells, which the flat extracted array does not have, so in
