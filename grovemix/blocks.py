@@ -7,11 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .balance import read_table
-from .spice import KIT_CELLS, ROOT, SimulationError, body, simulate
-from .measure import MeasureError
 from . import model
-from .model import sinc
+from .balance import read_table
+from .measure import MeasureError
+from .spice import KIT_CELLS, ROOT, SimulationError, body, simulate
 
 CODES = 8
 ARRAY_COLUMNS = ["frequency", "code", "code_im", "i_re", "i_im", "q_re", "q_im", "rf_re", "rf_im",
@@ -123,7 +122,7 @@ def baseband_source(folder):
     """
     z_rf = read_table(Path(folder) / "model_zrf.txt", ZRF_COLUMNS, len(ARRAY_FREQUENCIES))
     at_lo = ARRAY_FREQUENCIES.index(LO_FREQUENCY)
-    z = 2 * complex(z_rf[at_lo, 1], z_rf[at_lo, 2]) / sinc(math.pi / 4) ** 2
+    z = 2 * complex(z_rf[at_lo, 1], z_rf[at_lo, 2]) / model.sinc(math.pi / 4) ** 2
     if not (z.real > 0 and z.imag < 0):
         raise MeasureError(f"the LNTA side's impedance {z:.4g} ohm is not resistive and capacitive")
     return z.real, -1 / (2 * math.pi * BASEBAND * z.imag)

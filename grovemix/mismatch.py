@@ -204,7 +204,7 @@ def branch_samples(corner):
             return None
         with table.open() as handle:
             found = {line["where"]: float(line["value"]) for line in csv.DictReader(handle) if line["row"] == "sbr_mismatch"}
-        wanted = [f"typical_sample_{sample}" for sample in range(1, SAMPLES + 1)]
+        wanted = [f"typical sample {sample}" for sample in range(1, SAMPLES + 1)]
         if any(where not in found for where in wanted):
             raise SystemExit(f"{table} does not hold all {SAMPLES} samples of sbr_mismatch")
         return [found[where] for where in wanted]

@@ -57,8 +57,8 @@ def corners(found, out):
 def samples(found, out):
     """Sideband rejection of each fixed-seed mismatch sample at typical."""
     print(f"writing {out}")
-    runs = sorted((int(where.rsplit("_", 1)[1]), value) for (row, where), value in found.items()
-                  if row == "sbr_mismatch" and "_sample_" in where)
+    runs = sorted((int(where.split()[-1]), value) for (row, where), value in found.items()
+                  if row == "sbr_mismatch" and where.startswith("typical sample "))
     if not runs:
         raise SystemExit("the run holds no mismatch samples of sbr")
     figure, axis = plt.subplots(figsize=(4.5, 3.0))
@@ -90,7 +90,7 @@ def lo_phases(table, out):
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("V")
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=4, loc="upper center")
+    axis.legend(fontsize=7, ncol=4, loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
 
