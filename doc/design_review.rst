@@ -115,7 +115,7 @@ Where a covering run names a part that is not built yet, the fault is also liste
        the slow library, because its next state decoded the freeze on the way (three gates behind
        registers that take 0.55 ns of the 0.833 ns period). The choice of run, hold or load and the
        code to load are now registered a clock ahead, so the next state is one AND-OR per bit, and
-       the worst slack is 6.5 ps.
+       the worst slack is 10.9 ps (CI run).
    * - 13
      - medium
      - The phase allocation added 3 ps at 700 MHz and 10 ps at 150 MHz wrongly; at 3σ it gives
@@ -137,7 +137,7 @@ Where a covering run names a part that is not built yet, the fault is also liste
      - The flow script builds each enable's register and driver chain as one lane at the die's edge
        beside its pin, one chain for each group's load, and prints the spread of the routed
        delays at both libraries, which two project rows hold to 10 ps. The stock flow alone gave
-       about 67 ps; the lanes give 4.9 ps (slow) and 4.3 ps (fast). The whole-branch runs do not yet
+       about 67 ps; the lanes give 4.2 ps at both libraries (CI run). The whole-branch runs do not yet
        apply the routed stage to the enables.
      - ``enable_spread_slow`` and ``enable_spread_fast`` rows (``flow`` bench); the routed stage in
        the whole-branch runs is listed in ``signoff/pending``.

@@ -45,36 +45,41 @@ EN6 = Q_N_A and EN7 = Q_N_B, where group A is five cells and group B two cells o
 ## Results
 
 The figures below come from the run of `signoff run` on both configurations that `.ci/run` made on a
-clean clone of commit 74bb96b with an empty HOME. The whole-branch rows (gain, concurrent, folding)
+clean clone of commit a78ab9a with an empty HOME. The whole-branch rows (gain, concurrent, folding)
 run on the drawn array's extracted netlist, with Magic's capacitance and each device's fingers merged,
-and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The TIA rows
-run on the TIA's schematic, and array_iq_balance on Magic's extraction of the array alone. The
-mismatch column holds the worst of eight fixed-seed samples at the typical corner. The commits after
-74bb96b change documents, the open list's wording and the record of attempts, but no device, bench or
-configuration. `signoff` labels every figure of `signoff/grovemix.toml` as schematic in its table,
-because that configuration is of kind models and draws only one of its cells; the run folders show
-that the array was the project's extracted netlist in every whole-branch run.
+and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The model's
+block runs use the same netlists. The TIA rows run on the TIA's schematic, array_iq_balance on
+Magic's extraction of the array alone, and the sequencer rows on its RTL (Icarus) and on its routed
+layout (flow). The mismatch column holds the worst of eight fixed-seed samples at the typical corner.
+`signoff` labels every figure of `signoff/grovemix.toml` as schematic in its table, because that
+configuration is of kind models and draws only one of its cells; the run folders show that the array
+was the project's extracted netlist in every whole-branch and model run.
 
-| Row | Limit | typical | slow_cold | fast_hot | mismatch | Array netlist | Bench |
+| Row | Limit | typical | slow_cold | fast_hot | mismatch | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 550 MHz carrier | ≥ 20 dB | 27.3 | 23.5 | 29.9 | | extracted | gain |
-| Conversion gain, 850 MHz carrier | ≥ 20 dB | 27.5 | 23.7 | 30.1 | | extracted | gain |
-| Gain flatness between the carriers | ≤ 2 dB | 0.25 | 0.24 | 0.25 | | extracted | gain |
-| Sideband rejection, worse carrier | ≥ 30 dB | 39.1 | 34.1 | 41.9 | 35.0 | extracted | concurrent |
-| Folding of a 650 MHz tone | ≥ 16 dB | 22.1 | 22.8 | 20.7 | | extracted | folding |
-| Power with both clocks running | ≤ 23 mW | 21.9 | | | | extracted | gain |
-| Carrier over other in-band tones | ≥ 20 dB | 39.1 | 34.6 | 41.4 | 34.8 | extracted | concurrent |
-| Largest baseband spur below the carrier (project row) | ≥ 30 dB | 15.8 | 9.6 | 14.4 | 12.4 | extracted | concurrent |
+| Conversion gain, 550 MHz carrier | ≥ 20 dB | 27.3 | 23.5 | 29.9 | | extracted array | gain |
+| Conversion gain, 850 MHz carrier | ≥ 20 dB | 27.5 | 23.7 | 30.1 | | extracted array | gain |
+| Gain flatness between the carriers | ≤ 2 dB | 0.25 | 0.24 | 0.26 | | extracted array | gain |
+| Sideband rejection, worse carrier | ≥ 30 dB | 39.1 | 34.1 | 41.9 | 35.0 | extracted array | concurrent |
+| Folding of a 650 MHz tone | ≥ 16 dB | 22.1 | 22.8 | 20.7 | | extracted array | folding |
+| Noise figure with the termination (model, estimate from .noise) | ≤ 8.5 dB | 9.05 | 9.56 | 9.14 | | extracted array (block runs) | model |
+| Power with both clocks running | ≤ 23 mW | 22.1 | | | | extracted array | gain |
+| Carrier over other in-band tones | ≥ 20 dB | 39.1 | 34.6 | 41.4 | 34.8 | extracted array | concurrent |
+| Model less transistors, conversion gain | ≤ 1 dB | 0.58 | 0.71 | 0.33 | | extracted array | gain |
+| Largest baseband spur below the carrier (project row) | ≥ 30 dB | 15.8 | 9.6 | 14.4 | 12.4 | extracted array | concurrent |
 | I/Q balance of the array alone | ≥ 40 dB | 65.2 | 65.8 | 64.7 | | Magic's, alone | array |
-| TIA differential phase margin | ≥ 55° | 60.4 | 60.3 | 60.2 | | none | tia_loop |
-| TIA common-mode phase margin | ≥ 45° | 64.7 | 71.8 | 55.4 | | none | tia_loop |
-| TIA start-up, later of two starts | ≤ 50 ns | 42.1 | 40.9 | 42.8 | | none | tia_start |
-| Sequencer codes out of order after freeze | 0 | 0 | | | | none | freeze_exit |
-| Noise figure (model, estimate from .noise) | ≤ 8.5 dB | 9.05 | 9.56 | 9.14 | | extracted (block runs) | model |
-| Model less transistors, conversion gain | ≤ 1 dB | 0.58 | 0.68 | 0.32 | | extracted | gain |
-| Sequencer testbench failures, enable bits unknown after reset | 0, 0 | 0, 0 | | | | none | sequencer |
-| Routed sequencer: routing violations, worst slack at the slow and fast libraries | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.0065, 0.1629 | | | | routed | flow |
-| Routed enable spread at the slow and fast libraries (project row) | ≤ 10 ps | 4.86, 4.25 | | | | routed | flow |
+| TIA differential phase margin | ≥ 55° | 60.4 | 60.3 | 60.2 | | schematic | tia_loop |
+| TIA common-mode phase margin | ≥ 45° | 64.7 | 71.8 | 55.4 | | schematic | tia_loop |
+| TIA start-up, later of two starts | ≤ 50 ns | 42.1 | 40.9 | 42.8 | | schematic | tia_start |
+| Sequencer testbench failures, enable bits unknown after reset | 0, 0 | 0, 0 | | | | RTL | sequencer |
+| Sequencer codes out of order after freeze | 0 | 0 | | | | RTL | freeze_exit |
+| Routed sequencer: routing violations, worst slack at the slow and fast libraries | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.011, 0.138 | | | | routed | flow |
+| Routed enable spread at the slow and fast libraries (project rows) | ≤ 10 ps | 4.24, 4.19 | | | | routed | flow |
+
+The noise figure misses the specification's 8.5 dB at every corner and is open in `signoff/pending`,
+with three recorded attempts (see Model below). The planted faults in `signoff/grovemix.toml` (the TIA
+compensation and the sequencer's Q offset) are both caught, and the layout fault is caught twice in
+`signoff/gm_array.toml`.
 
 Every transistor row of the specification is met at the three corners and in the eight typical
 samples on the extracted array. The stretch rows gate nothing: the sideband rejection misses 39 dB at
@@ -85,17 +90,19 @@ couple (about 79 fF a pair) and so delay an I line and a Q line differently. Wit
 that the extracted devices lose put back (`make overlap`), the sideband rejection at slow_cold is
 29.0 dB, under the limit, so that row is open in `signoff/pending`. Shielding every enable line and
 driving it from sg13g2_buf_16 gave 45.7 dB at slow_cold in one run, with a larger spur, and is not
-adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power of 21.9 mW is 21.3 mW of the branch
-and 0.6 mW of the sequencer, taken from a short run of its netlist on the PDK's standard cells at the
-same corner and clock.
+adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power of 22.1 mW is 21.3 mW of the branch
+and 0.8 mW of the sequencer, taken from a short run of its netlist on the PDK's standard cells at the
+same corner and clock. The sequencer's figure is that of a plain synthesis of its RTL, not of the
+routed layout with its enable lanes, whose larger drivers are not counted yet.
 
 Each whole-branch run prints `settle_mv`, the largest drift across its window (3.4 mV at typical and
-7.2 mV at slow_cold in the CI run above, and up to 11.6 mV in the typical samples). On the schematic
+7.2 mV at slow_cold in the CI run above, and up to 19.0 mV in the typical samples, whose draws differ
+from those of earlier runs since the LNTA pair became a subcircuit of its own). On the schematic
 array, `make window` moved sbr_db by −0.13 dB at typical (settle_mv 12.6) and by +1.08 dB at slow_cold
 (settle_mv 13.9) when the window started 50 ns later, which is just outside the 1 dB bound, so the
 bias settling is an open item; that target was not rerun on the extracted array. In the CI run the
-operating point converged by gmin stepping at fast_hot and in six of the typical samples and by source
-stepping at typical, slow_cold and in the other two samples, with no transient fallback, because the
+operating point of every whole-branch run converged by source stepping at typical and slow_cold and in
+two of the typical samples, and by gmin stepping elsewhere, with no transient fallback, because the
 whole-branch decks give every node 10 GΩ to ground.
 
 Recorded runs apart from CI are in doc/results. gate_overlap.md (`make overlap`) and corner_samples.md
@@ -104,10 +111,14 @@ on every layer, by an XOR of the two GDS) are on the extracted array: every one 
 samples at slow_cold and at fast_hot meets 30 dB, the worst being 30.49 dB (slow_cold, sample 3) and
 33.52 dB (fast_hot, sample 1), with spur_db down to 9.10 dB; that run took 94.5 minutes of wall time
 and 407 CPU-minutes on 8 cores, shared for 28 minutes with the README's main command and for 20
-minutes with two other whole-branch runs. The others were made on the schematic array: crossed.md (`make
-crossed`, where every TIA row and the mixer R_on hold at four crossed corners), mismatch.md (`make
-mismatch-blocks`, on the first-cut circuits, with the LO generator's quadrature spread as the largest),
-window.md, startup.md and reltol.md.
+minutes with two other whole-branch runs. tester.md (`make tester`) puts the tester procedure's
+predictions from the extracted array's frozen codes beside the array bench and the folding bench at the
+three corners. mismatch.md (`make mismatch-blocks`, extracted array and schematic LO generator and
+TIAs) gives each block's errors in eight samples and the model's sideband rejection from them beside
+the branch's samples: the array alone now spreads most at typical (σ of 2.0% and 1.1°, with 30.3 dB in
+its worst sample, whose LNTA-I and LNTA-Q peak G_m differ by 6%), and the LO generator most
+at slow_cold. The others were made on the schematic array: crossed.md (`make crossed`, where every TIA
+row and the mixer R_on hold at four crossed corners), window.md, startup.md and reltol.md.
 
 ## Run times
 
@@ -115,11 +126,13 @@ Magic writes every finger of the array as a device (2212 against the schematic's
 branch runs on the extracted netlist with each device's fingers merged again, which costs about what
 the schematic array did. Read from the process table, a whole-branch run takes 19 to 23 CPU-minutes
 (concurrent at typical about 19.5, gain and concurrent at slow_cold 21 to 23), against the 6
-CPU-minute aim, so the whole-branch benches allow 60 minutes a run. `.ci/run` on a clean clone of 74bb96b took 88.5 minutes of wall time and 426
-CPU-minutes with an empty HOME on 8 cores, while one other whole-branch run shared the cores for its
-first 40 minutes and the README's main command on a fresh clone for its last 28. On a clean clone of d2c6b93 it
-took 78.3 minutes of wall time and 404 CPU-minutes with an empty HOME, while one other whole-branch
-run shared the cores for about 30 minutes.
+CPU-minute aim, so the whole-branch benches allow 60 minutes a run. The gain bench also runs the
+model's block simulations, about 2 CPU-minutes, and so does the model bench at each corner; the flow
+script takes about 2.5 minutes. `.ci/run` on a clean clone of a78ab9a took 92.7 minutes of wall time
+and 463 CPU-minutes with an empty HOME on 8 cores, while the README's main command on a fresh clone
+(77 CPU-minutes) shared the cores for 39 minutes and a `make mismatch-blocks` run for about 10. On a
+clean clone of d2c6b93, before the model and the flow, it took 78.3 minutes of wall time and 404
+CPU-minutes, while one other whole-branch run shared the cores for about 30 minutes.
 A reltol of 1e-3 halves
 a run but moves sbr_db by more than the 1 dB bound (doc/attempts/run-time-1.md, run-time-2.md and
 reltol-1.md). The run time is an open item in `signoff/pending`.
@@ -191,7 +204,10 @@ runs on the extracted array and the other blocks' schematics, in `grovemix/block
 The noise figure is an estimate from .noise: each contributor's density at a frozen code is carried
 through the codes' gains, the LO windows and the TIAs to the combined output and compared with the
 source's own noise at the carrier, at 290 K. `gamma_cell`, `zt_ohm`, `lo_duty` and every `share_`
-figure are printed with it. The gain bench runs the same block simulations at its corner and prints
+figure are printed with it. The block runs use ngspice's default solver, because KLU breaks .noise.
+That rsil makes thermal noise in .noise was checked once: at typical the 50 Ω source's noise,
+referred to the RF node through the peak code's gain, reads 2.02e-19 V²/Hz, where kT·R_S is
+2.07e-19 V²/Hz and the node's divider is near one half. The gain bench runs the same block simulations at its corner and prints
 `model_error_db`, the larger over both carriers of the model's conversion gain less its own. The model
 reads 0.1 to 0.7 dB above the transistors.
 
@@ -220,7 +236,7 @@ both in Icarus.
 `flow/run` takes the sequencer through the kit's stock OpenROAD flow and times the routed layout at
 the kit's slow and fast libraries with a 5% derate (flow/README.md). Each enable leaves through a lane
 of its own, its register and a driver chain at the die's edge beside its pin, so that the routed
-clock-to-enable delays of the eight enables spread by 4.9 ps (slow) and 4.3 ps (fast) with the enable
+clock-to-enable delays of the eight enables spread by 4.2 ps at both libraries with the enable
 lines' loads. The whole-branch benches still drive the array through eight sg13g2_buf_4, and these do
 not match the lanes: by the kit's typical Liberty tables with the same loads, a sg13g2_buf_4 drives a
 B line about 100 ps (rising) and 80 ps (falling) ahead of an A line. The I and Q lines of a group carry

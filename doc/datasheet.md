@@ -77,19 +77,19 @@ block simulations at the same corner), the schematic, or the extracted layout of
 whole-branch figures run on Magic's extraction of the drawn array, with each device's fingers merged,
 and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The mismatch
 column holds the worst of eight fixed-seed samples at typical. Every figure below comes from `.ci/run`
-on a clean clone, unless the run column says otherwise.
+on a clean clone of commit a78ab9a, unless the run column says otherwise.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Made on | Run |
 |---|---|---|---|---|---|---|---|
 | Conversion gain, 550 MHz carrier (dB) | ≥ 20 | 27.3 | 23.5 | 29.9 | | extracted array | gain bench |
 | Conversion gain, 850 MHz carrier (dB) | ≥ 20 | 27.5 | 23.7 | 30.1 | | extracted array | gain bench |
-| Gain flatness between the carriers (dB) | ≤ 2 | 0.25 | 0.24 | 0.25 | | extracted array | gain bench |
+| Gain flatness between the carriers (dB) | ≤ 2 | 0.25 | 0.24 | 0.26 | | extracted array | gain bench |
 | Sideband rejection, worse carrier (dB) | ≥ 30 | 39.1 | 34.1 | 41.9 | 35.0 | extracted array | concurrent bench |
 | Folding of a 650 MHz tone (dB) | ≥ 16 | 22.1 | 22.8 | 20.7 | | extracted array | folding bench |
 | Noise figure with the termination (dB) | ≤ 8.5 | 9.05 | 9.56 | 9.14 | | model | model bench |
-| Power, both clocks running (mW) | ≤ 23 | 21.9 | | | | extracted array | gain bench |
+| Power, both clocks running (mW) | ≤ 23 | 22.1 | | | | extracted array | gain bench |
 | Carrier over other in-band tones (dB) | ≥ 20 | 39.1 | 34.6 | 41.4 | 34.8 | extracted array | concurrent bench |
-| Model less transistors, conversion gain (dB) | ≤ 1 | 0.58 | 0.68 | 0.32 | | model and extracted array | gain and model benches |
+| Model less transistors, conversion gain (dB) | ≤ 1 | 0.58 | 0.71 | 0.33 | | model and extracted array | gain and model benches |
 | Largest baseband spur below the carrier (dB, project row) | ≥ 30 | 15.8 | 9.6 | 14.4 | 12.4 | extracted array | concurrent bench |
 | I/Q balance of the array alone (dB) | ≥ 40 | 65.2 | 65.8 | 64.7 | | Magic's extraction | array bench |
 | TIA differential phase margin (deg) | ≥ 55 | 60.4 | 60.3 | 60.2 | | schematic | tia_loop bench |
@@ -101,7 +101,7 @@ estimate from .noise: ngspice has no periodic noise analysis and its devices are
 so the model carries each contributor's noise density from .noise runs at frozen codes through the
 LNTA codes, the LO windows and the TIAs. At typical the termination and the source each contribute
 1.37 (relative to the source's own noise at the carrier alone, at 290 K), the cells 2.6 to 2.8, the
-TIAs 2.1 to 2.3 and R_DC, C_AC and the switches 0.2. The TIA share grows to 3.4 at slow_cold, where the
+TIAs 2.1 to 2.3 and R_DC, C_AC and the switches 0.2. The TIA share grows to 3.4 to 3.5 at slow_cold, where the
 low rsil corner takes 32% off the feedback resistance and so 3.3 dB off the gain.
 
 The mismatch samples at slow_cold and fast_hot, on the extracted array, are recorded by
@@ -119,9 +119,9 @@ with the kit's stock OpenROAD flow at 1.2 GHz and times the routed layout at the
 | Enable bits unknown after reset | 0 | 0 of 384 bit samples | sequencer bench (Icarus) |
 | Codes out of order after freeze | 0 | 0 | freeze_exit bench (Icarus) |
 | Detailed-routing violations | 0 | 0 | flow bench |
-| Worst slack, slow library | ≥ 0 ns | 0.0065 ns (setup) | flow bench |
-| Worst slack, fast library | ≥ 0 ns | 0.1629 ns (hold) | flow bench |
-| Spread of the eight clock-to-enable delays, slow and fast library (project rows) | ≤ 10 ps | 4.86 ps, 4.25 ps | flow bench |
+| Worst slack, slow library | ≥ 0 ns | 0.0109 ns (setup) | flow bench |
+| Worst slack, fast library | ≥ 0 ns | 0.1382 ns (hold) | flow bench |
+| Spread of the eight clock-to-enable delays, slow and fast library (project rows) | ≤ 10 ps | 4.24 ps, 4.19 ps | flow bench |
 
 The routed sequencer is 95.0 µm by 98.3 µm. Each enable leaves through a register and driver chain of
 its own at the die's edge, one chain for each group's line load (0.43 pF on the A lines and 0.29 pF on
@@ -129,8 +129,9 @@ the B lines).
 
 ## Power
 
-At typical with both clocks running the branch takes 21.9 mW, of which 0.6 mW is the sequencer (its
-kit-cell netlist at 1.2 GHz) and the rest the analog blocks: the array and its rails, four TIAs of
+At typical with both clocks running the branch takes 22.1 mW, of which 0.8 mW is the sequencer (a plain
+synthesis of its RTL on the kit's cells at 1.2 GHz, without the routed enable lanes' larger drivers)
+and the rest the analog blocks: the array and its rails, four TIAs of
 1.5 mA each, the LO generator and the bias.
 
 ## Test mode

@@ -63,23 +63,23 @@ delay that grows with the line's load.
 
 ## Results
 
-`flow/run` on this machine gave these figures, from the routed layout with the flow's OpenRCX
+`flow/run` in the CI run on a clean clone of a78ab9a gave these figures, from the routed layout with the flow's OpenRCX
 parasitics (one nominal extraction, used at both libraries).
 
 | Figure | Slow library | Fast library |
 |---|---|---|
-| Worst slack | 0.0065 ns (setup) | 0.1629 ns (hold) |
-| Enable spread | 4.86 ps | 4.25 ps |
+| Worst slack | 0.0109 ns (setup) | 0.1382 ns (hold) |
+| Enable spread | 4.24 ps | 4.19 ps |
 | Routing violations | 0 | |
 
-The die is 95.04 µm by 98.28 µm and holds 97 cells besides the fill cells. The run took 2 min 32 s
+The die is 95.04 µm by 98.28 µm and holds 96 cells besides the fill cells. A run of `flow/run` by hand took 2 min 32 s
 of wall time and 168 s of CPU (user and system) on a machine shared with other jobs.
 
 At the slow library a register alone takes about 0.55 ns of the 0.833 ns period (clock to Q with its
 loads, and setup), so a register-to-register path has room for about two small gates. The counter's
 choice of run, hold or load is therefore registered a clock ahead of its use, with the code to load,
 and its next state is one AND-OR per bit. The worst path left is the capture of that code (two gates
-from the synchronizer), with 6.5 ps to spare. An earlier RTL, whose next state decoded the freeze on
+from the synchronizer), with 10.9 ps to spare. An earlier RTL, whose next state decoded the freeze on
 the way (three gates), missed setup by 0.0996 ns with the same flow, and neither the flow's timing
 repair, a clock tree of sg13g2_buf_16, tighter ABC delay targets nor OpenROAD's restructure closed it.
 
