@@ -10,7 +10,7 @@ from grovemix import blocks, model
 from grovemix.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
-RAW = CASES / "model_noise_small.raw"
+RAW = CASES / "model_noise_rawfile.txt"
 BOLTZMANN = 1.380649e-23
 GROUPS = {"source": r"xrs\.", "cells": r"xarray\.", "bench": r"rref$"}
 
