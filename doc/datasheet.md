@@ -138,8 +138,9 @@ and the rest the analog blocks: the array and its rails, four TIAs of
 
 A tester reads the gain and phase of each code with a CW tone near F_LO and the sequencer frozen. While
 test_freeze is low the sequencer runs. To freeze it, set test_code first, then raise test_freeze:
-test_freeze passes a two-flop synchronizer, the counter loads test_code on the third rising CLK edge
-and holds it, and the enables show the frozen code from the fourth edge on. test_code must be stable
+test_freeze passes a two-flop synchronizer, test_code is sampled on the second rising CLK edge, the
+counter takes that code on the third and holds it, and the enables show the frozen code from the
+fourth edge on. test_code must be stable
 from before test_freeze rises until four CLK periods (3.3 ns) after it, and it is not sampled again
 while test_freeze stays high. When test_freeze falls, the count resumes from the frozen code on the
 fourth rising edge. A change of test_code while the synchronizer still holds the freeze has no effect.
