@@ -140,8 +140,10 @@ reltol-1.md). The run time is an open item in `signoff/pending`.
 ## Running it
 
 You need the tools of this machine: ngspice 45 with the PDK's OSDI models, Icarus Verilog, Yosys with
-read_slang, Python 3 with NumPy and pytest, a Python with KLayout's module for the layout script
-(`PYTHON_EXE`, by default /opt/eda/bin/python3), and `signoff`, the project's sign-off command. The project
+read_slang, OpenROAD with OpenROAD-flow-scripts (`FLOW_HOME`, by default /opt/orfs/flow) for the
+sequencer's flow, Python 3 with NumPy, pytest and Matplotlib (for the plots), a Python with KLayout's
+module for the layout script (`PYTHON_EXE`, by default /opt/eda/bin/python3), and `signoff`, the
+project's sign-off command. The project
 writes no check of its own for what `signoff` judges. Only a run of `signoff run` whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the open list in
 `signoff/pending`.
