@@ -128,7 +128,9 @@ the schematic array did. Read from the process table, a whole-branch run takes 1
 (concurrent at typical about 19.5, gain and concurrent at slow_cold 21 to 23), against the 6
 CPU-minute aim, so the whole-branch benches allow 60 minutes a run. The gain bench also runs the
 model's block simulations, about 2 CPU-minutes, and so does the model bench at each corner; the flow
-script takes about 2.5 minutes. `.ci/run` on a clean clone of a78ab9a took 92.7 minutes of wall time
+script takes about 2.5 minutes. `.ci/run` on a clean clone of 6dbdea2 took 76.6 minutes of wall time
+and 425 CPU-minutes with an empty HOME on 8 cores, with nothing else running, and gave every figure of
+the table above again. On a clean clone of a78ab9a it took 92.7 minutes of wall time
 and 463 CPU-minutes with an empty HOME on 8 cores, while the README's main command on a fresh clone
 (77 CPU-minutes) shared the cores for 39 minutes and a `make mismatch-blocks` run for about 10. On a
 clean clone of d2c6b93, before the model and the flow, it took 78.3 minutes of wall time and 404
