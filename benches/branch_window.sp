@@ -19,6 +19,7 @@ vdd vdd 0 {vdd}
 .save v(rf) v(bb_ii_p) v(bb_ii_n) v(bb_iq_p) v(bb_iq_n) v(bb_qi_p) v(bb_qi_n) v(bb_qq_p) v(bb_qq_n)
 .save v(xdut.out_ip) v(xdut.out_in) v(xdut.out_qp) v(xdut.out_qn) v(xdut.vcn) v(xdut.vcp) v(xdut.vmid) i(vdd)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

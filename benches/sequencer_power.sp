@@ -25,4 +25,7 @@ xload7 out7 en7 vload 0 sg13g2_buf_4
 * one whole code cycle of eight clocks, after the counter has run in
 .tran 5p 9.2n
 .meas tran seq_idd avg i(vdd) from=2.5n to=9.16667n
+.control
+set num_threads=1
+.endc
 .end

@@ -75,29 +75,33 @@ module sequencer_tb;
   // Model the count, the freeze synchronizer and the output register
   int         model_code = 0;
   int         model_shown = -1;
-  logic [1:0] model_sync = 2'b00;
+  logic [2:0] model_sync = 3'b000;
   logic       model_held = 1'b0;
 
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       model_code = 0;
       model_shown = -1;
-      model_sync = 2'b00;
+      model_sync = 3'b000;
       model_held = 1'b0;
     end else begin
       model_shown = model_code;
-      if (model_sync[1] && !model_held)
+      if (model_sync[2] && !model_held)
         model_code = test_code;
-      else if (!model_sync[1])
+      else if (!model_sync[2])
         model_code = (model_code + 1) % 8;
-      model_held = model_sync[1];
-      model_sync = {model_sync[0], test_freeze};
+      model_held = model_sync[2];
+      model_sync = {model_sync[1:0], test_freeze};
     end
 
   // Compare the enables with the model shortly after every rising edge
+  // The comparison pauses while a counter state is planted, and the model restarts at the next reset.
+  bit model_on = 1'b1;
+
   always @(posedge clk) begin
     #SAMPLE_DELAY;
-    check(en === pattern(model_shown),
+    if (model_on)
+      check(en === pattern(model_shown),
           $sformatf("model: en %b, expected %b (code %0d)", en, pattern(model_shown), model_shown));
   end
 
@@ -208,6 +212,34 @@ module sequencer_tb;
     expect_sequence(0, 40, phase);
   endtask
 
+  // Find the code whose enables are showing, or -1
+  function automatic int code_shown(input logic [7:0] value);
+    code_shown = -1;
+    for (int code = 0; code < 8; code++)
+      if (value === pattern(code))
+        code_shown = code;
+  endfunction
+
+  // Plant a counter state, then expect the legal sequence within eight clocks
+  logic [3:0] planted = 4'b0000;
+
+  task automatic start_from(input logic [3:0] state);
+    int clocks = 0;
+    planted = state;
+    @(negedge clk);
+    force dut.count = planted;
+    #0.1 release dut.count;
+    next_sample();
+    while (code_shown(en) < 0 && clocks < 8) begin
+      next_sample();
+      clocks++;
+    end
+    check(code_shown(en) >= 0,
+          $sformatf("start from %b: en %b after %0d clocks is no code", state, en, clocks));
+    if (code_shown(en) >= 0)
+      expect_sequence(code_shown(en), 16, $sformatf("start from %b", state));
+  endtask
+
   // Codes frozen, and codes that test_code moves to on leaving freeze
   int moving_from[4] = '{3, 6, 0, 5};
   int moving_to[4] = '{4, 1, 7, 2};
@@ -246,6 +278,15 @@ module sequencer_tb;
     reset_pulse("reset while frozen");
     test_freeze = 1'b0;
     release_reset("restart after reset while frozen");
+
+    // Start from each of the 16 counter states
+    $display("%9.3f ns  counter planted in each of its 16 states", $realtime);
+    model_on = 1'b0;
+    for (int state = 0; state < 16; state++)
+      start_from(state);
+    reset_pulse("reset after the planted states");
+    model_on = 1'b1;
+    release_reset("restart after the planted states");
 
     // Report
     repeat (2) @(posedge clk);

@@ -110,12 +110,14 @@ Where a covering run names a part that is not built yet, the fault is also liste
      - A freeze multiplexer after the decode and the test_code input path fail 1.2 GHz at the
        slow library with a 5% derate.
      - The synchronized test_freeze loads the Johnson counter, so the multiplexer sits only in
-       the counter's next state. One two-input gate per decode. test_code is a false path.
+       the counter's next state. One two-input gate per decode. test_code is bounded to one period,
+       like the asynchronous inputs.
      - ``logic_slack_slow`` (``flow`` bench). The routed counter still missed setup by 0.10 ns at
        the slow library, because its next state decoded the freeze on the way (three gates behind
        registers that take 0.55 ns of the 0.833 ns period). The choice of run, hold or load and the
        code to load are now registered a clock ahead, so the next state is one AND-OR per bit, and
-       the worst slack is 10.9 ps (CI run).
+       the worst slack was 10.9 ps (CI run); with the self-correcting counter of case E8 it is
+       20.5 ps.
    * - 13
      - medium
      - The phase allocation added 3 ps at 700 MHz and 10 ps at 150 MHz wrongly; at 3σ it gives
@@ -344,3 +346,49 @@ first two were mended in the drawing; the third is open.
        With the shields and sg13g2_buf_16 enable buffers sbr_db is 45.7 dB at slow_cold, but the
        baseband spur grows to 5.1 dB below the carrier; not adopted yet.
      - ``sbr`` rows; doc/attempts/sbr-extracted-1.md and sbr-extracted-2.md; ``signoff/pending``.
+
+Review of the drawn array and the as-built bias
+-----------------------------------------------
+
+A review of the drawn array, the bias as built and the project around them found the faults below.
+Those in the circuits are taken up one by one; the table grows as each is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E7
+     - high
+     - CI runs 17 whole-branch transients of about 20 CPU-minutes each on the extracted array, and
+       took 77 to 93 minutes of its 120 on 8 cores, so it would not finish on a smaller machine.
+     - Not mended. Measured on the extracted concurrent run at slow_cold, one change at a time:
+       sine clocks save at most 17% of CPU, trapezoidal integration 25% and a reltol of 6e-4 20%,
+       but each moves a whole-branch figure by more than 0.3 dB; an abstol of 1e-10 saves 2%. About
+       78% of the CPU goes into loading the devices' equations (616 PSP devices in the array, 22 to
+       a cell), so the device count is the lever that is left.
+     - CI's wall time and CPU, recorded in the README; doc/attempts/run-time-3.md to
+       run-time-6.md; ``signoff/pending``.
+   * - E8
+     - medium
+     - Any of the eight states of the four-bit counter that are not Johnson states cycled for ever
+       with wrong enable patterns until reset, for example after a supply glitch.
+     - A registered flag that sees 101 in the count's upper three bits, which two of the eight
+       illegal states show and no legal one does, stops run and hold for one clock, so the count
+       clears to code 0. The legal sequence follows within seven clocks from every state, and it is
+       unchanged. To close the slow library's timing with the flag, the first frozen clock and
+       test_code's Johnson state gained a register each, so test_freeze now takes five clock edges
+       to reach the enables instead of four.
+     - The sequencer testbench plants each of the 16 states and expects the legal sequence within
+       eight clocks; the logic rows.
+   * - E9
+     - medium
+     - The main command parsed signoff's rows and compared them with ``signoff/pending`` in its own
+       code, which copied what ``signoff run`` decides.
+     - scripts/typical prints the rows and the table that ``signoff sim`` writes and exits with its
+       status; the README says what a non-zero exit means and where the open rows are listed.
+     - The README's main command on a fresh clone.

@@ -9,6 +9,7 @@ export DESIGN_NICKNAME = sequencer
 export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(SEQUENCER_ROOT)/rtl/sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA = 1
 export SDC_FILE = $(SEQUENCER_FLOW_DIR)/constraint.sdc
 export SEQUENCER_SDC = $(SEQUENCER_FLOW_DIR)/constraint.sdc
 

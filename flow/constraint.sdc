@@ -26,6 +26,9 @@ set_input_delay -clock clk 0.0 $async_inputs
 set_max_delay $clk_period -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# test_code must be stable before test_freeze rises and is loaded only one synchronized clock later
-set_input_delay -clock clk 0.0 [get_ports {test_code[*]}]
-set_false_path -from [get_ports {test_code[*]}]
+# test_code is captured every clock and used only in the first synchronized frozen clock, while the
+# tester holds it still, so it is bounded to one period like the asynchronous inputs.
+set test_inputs [get_ports {test_code[*]}]
+set_input_delay -clock clk 0.0 $test_inputs
+set_max_delay $clk_period -ignore_clock_latency -from $test_inputs
+set_false_path -hold -from $test_inputs

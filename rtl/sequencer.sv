@@ -28,28 +28,41 @@ module sequencer (
   // Loading on every frozen clock would let a code change during the synchronizer's delay after
   // test_freeze falls capture a mix of two codes, which is an illegal Johnson state that cycles for ever.
   // The choice of run, hold or load, and the code to load, are registered one clock ahead of their use,
-  // so that the counter's next state is one AND-OR gate at the slow library.
-  logic [1:0] freeze_sync;
+  // and the first frozen clock and test_code's Johnson state one clock ahead of the load, so that each
+  // of these and the counter's next state is one gate at the slow library.
+  // The eight states that are not Johnson states form one cycle of their own, entered for example
+  // after a supply glitch, and two of them start with 101. Seeing 101 stops run and hold for one
+  // clock, so the count clears to code 0 and the sequence restarts there within eight clocks. The flag
+  // is registered inverted, because the slow library leaves room for one NAND gate after the count.
+  logic [2:0] freeze_sync;
+  logic       first_frozen;
+  logic [3:0] test_state;
   logic       run;
   logic       hold;
   logic [3:0] loaded;
+  logic       johnson_state;
+  logic [3:0] count;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      freeze_sync <= 2'b00;
+      freeze_sync <= 3'b000;
+      first_frozen <= 1'b0;
+      test_state <= 4'b0000;
       run <= 1'b1;
       hold <= 1'b0;
       loaded <= 4'b0000;
+      johnson_state <= 1'b1;
     end else begin
-      freeze_sync <= {freeze_sync[0], test_freeze};
-      run <= ~freeze_sync[0];
-      hold <= freeze_sync[0] & freeze_sync[1];
-      loaded <= (freeze_sync[0] & ~freeze_sync[1]) ? johnson(test_code) : 4'b0000;
+      freeze_sync <= {freeze_sync[1:0], test_freeze};
+      first_frozen <= freeze_sync[0] & ~freeze_sync[1];
+      test_state <= johnson(test_code);
+      run <= ~freeze_sync[1] & johnson_state;
+      hold <= freeze_sync[1] & freeze_sync[2] & johnson_state;
+      loaded <= {4{first_frozen}} & test_state;
+      johnson_state <= ~(count[3] & ~count[2] & count[1]);
     end
 
   // Count
-  logic [3:0] count;
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       count <= 4'b0000;

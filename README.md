@@ -73,8 +73,8 @@ was the project's extracted netlist in every whole-branch and model run.
 | TIA start-up, later of two starts | ≤ 50 ns | 42.1 | 40.9 | 42.8 | | schematic | tia_start |
 | Sequencer testbench failures, enable bits unknown after reset | 0, 0 | 0, 0 | | | | RTL | sequencer |
 | Sequencer codes out of order after freeze | 0 | 0 | | | | RTL | freeze_exit |
-| Routed sequencer: routing violations, worst slack at the slow and fast libraries | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.011, 0.138 | | | | routed | flow |
-| Routed enable spread at the slow and fast libraries (project rows) | ≤ 10 ps | 4.24, 4.19 | | | | routed | flow |
+| Routed sequencer: routing violations, worst slack at the slow and fast libraries | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.021, 0.126 | | | | routed | flow |
+| Routed enable spread at the slow and fast libraries (project rows) | ≤ 10 ps | 7.83, 5.89 | | | | routed | flow |
 
 The noise figure misses the specification's 8.5 dB at every corner and is open in `signoff/pending`,
 with three recorded attempts (see Model below). The planted faults in `signoff/grovemix.toml` (the TIA
@@ -156,7 +156,10 @@ results table:
 
     scripts/branch
 
-It exits 0 when every row that it runs is met or listed in `signoff/pending`, and names any open row.
+It prints the rows as `signoff sim` judges them and the table that it writes, and exits with the
+status of `signoff sim`. A non-zero exit means that a row missed at typical or that a run failed; a
+missed row may still be one of the open items in `signoff/pending`, which `signoff run` reports as
+OPEN. At present the baseband spur row misses at typical, so the command exits 1.
 
 and one command does the same set-up and runs the tests, first the unit tests of the measurement code,
 then `signoff run` on every configuration in `signoff/`:
@@ -230,17 +233,19 @@ extracted array and records it beside the transistor figures in doc/results/test
 ## Sequencer
 
 `rtl/sequencer.sv` is a four-bit Johnson counter at 1.2 GHz with a two-flop synchronizer on
-test_freeze and registered enables. Its self-checking testbench (benches/sequencer_tb.sv) compares
-every enable, shortly after each clock edge, with a reference model that takes the weights from the
-quantized sine, and checks that all eight move on one edge, freeze at each code, leave freeze while
-test_code moves, and reset. The reset test (benches/sequencer_reset_tb.sv) counts enable bits that
+test_freeze and registered enables. A count that is no Johnson state, for example after a supply
+glitch, clears to code 0 within seven clocks. Its self-checking testbench (benches/sequencer_tb.sv)
+compares every enable, shortly after each clock edge, with a reference model that takes the weights
+from the quantized sine, and checks that all eight move on one edge, freeze at each code, leave
+freeze while test_code moves, and reset, and that the legal sequence follows within eight clocks
+when the count is planted in each of its 16 states. The reset test (benches/sequencer_reset_tb.sv) counts enable bits that
 are X or Z from the first clock of reset through 20 clocks after it. `scripts/sequencer_bench` runs
 both in Icarus.
 
 `flow/run` takes the sequencer through the kit's stock OpenROAD flow and times the routed layout at
 the kit's slow and fast libraries with a 5% derate (flow/README.md). Each enable leaves through a lane
 of its own, its register and a driver chain at the die's edge beside its pin, so that the routed
-clock-to-enable delays of the eight enables spread by 4.2 ps at both libraries with the enable
+clock-to-enable delays of the eight enables spread by 7.8 ps at the slow and 5.9 ps at the fast library with the enable
 lines' loads. The whole-branch benches still drive the array through eight sg13g2_buf_4, and these do
 not match the lanes: by the kit's typical Liberty tables with the same loads, a sg13g2_buf_4 drives a
 B line about 100 ps (rising) and 80 ps (falling) ahead of an A line. The I and Q lines of a group carry

@@ -115,13 +115,13 @@ with the kit's stock OpenROAD flow at 1.2 GHz and times the routed layout at the
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Testbench failures against the reference model | 0 | 0 of 2112 checks | sequencer bench (Icarus) |
+| Testbench failures against the reference model | 0 | 0 of 3108 checks | sequencer bench (Icarus) |
 | Enable bits unknown after reset | 0 | 0 of 384 bit samples | sequencer bench (Icarus) |
 | Codes out of order after freeze | 0 | 0 | freeze_exit bench (Icarus) |
 | Detailed-routing violations | 0 | 0 | flow bench |
-| Worst slack, slow library | ≥ 0 ns | 0.0109 ns (setup) | flow bench |
-| Worst slack, fast library | ≥ 0 ns | 0.1382 ns (hold) | flow bench |
-| Spread of the eight clock-to-enable delays, slow and fast library (project rows) | ≤ 10 ps | 4.24 ps, 4.19 ps | flow bench |
+| Worst slack, slow library | ≥ 0 ns | 0.0205 ns (setup) | flow bench |
+| Worst slack, fast library | ≥ 0 ns | 0.1262 ns (hold) | flow bench |
+| Spread of the eight clock-to-enable delays, slow and fast library (project rows) | ≤ 10 ps | 7.83 ps, 5.89 ps | flow bench |
 
 The routed sequencer is 95.0 µm by 98.3 µm. Each enable leaves through a register and driver chain of
 its own at the die's edge, one chain for each group's line load (0.43 pF on the A lines and 0.29 pF on
@@ -139,17 +139,17 @@ and the rest the analog blocks: the array and its rails, four TIAs of
 A tester reads the gain and phase of each code with a CW tone near F_LO and the sequencer frozen. While
 test_freeze is low the sequencer runs. To freeze it, set test_code first, then raise test_freeze:
 test_freeze passes a two-flop synchronizer, test_code is sampled on the second rising CLK edge, the
-counter takes that code on the third and holds it, and the enables show the frozen code from the
-fourth edge on. test_code must be stable
-from before test_freeze rises until four CLK periods (3.3 ns) after it, and it is not sampled again
-while test_freeze stays high. When test_freeze falls, the count resumes from the frozen code on the
-fourth rising edge. A change of test_code while the synchronizer still holds the freeze has no effect.
+counter takes that code on the fourth and holds it, and the enables show the frozen code from the
+fifth edge on. test_code must be stable from before test_freeze rises until four CLK periods (3.3 ns)
+after it, and it is not used again while test_freeze stays high. When test_freeze falls, the count
+moves on from the frozen code on the fourth rising edge, and the enables show the next code from the
+fifth. A change of test_code while the synchronizer still holds the freeze has no effect.
 
 | Timing at CLK = 1.2 GHz | Value |
 |---|---|
 | test_code stable | before test_freeze rises, and for 4 CLK periods (3.3 ns) after |
-| test_freeze rise to the frozen enables | 4 rising CLK edges |
-| test_freeze fall to the next code | 4 rising CLK edges |
+| test_freeze rise to the frozen enables | 5 rising CLK edges |
+| test_freeze fall to the next code | 5 rising CLK edges |
 
 The tester procedure, `python3 -m grovemix.tester RECORDS`, reads one record a line, after a header
 line `lnta code gain phase_deg`: LNTA-I's codes 0 to 7 in order, then LNTA-Q's, with the linear gain

@@ -54,7 +54,7 @@ Liberty tables, sg13g2_buf_16 on every line puts group A about 40 ps behind grou
 library. Each group therefore has a chain of its own, chosen first from the Liberty tables and then
 from routed results, so that both edges of both groups leave at nearly the same time at both
 libraries. The clock tree is built from sg13g2_buf_16, and the eight lane registers see the clock
-within 0.9 ps of each other at the slow library and 1.1 ps at the fast one.
+within 1.9 ps of each other at the slow library and 0.7 ps at the fast one.
 
 Note that the balance rests on the load estimates. Timed on the layout below, a 10% change of one
 group's load alone gives a spread of 14 to 20 ps at the slow library and 6 to 11 ps at the fast
@@ -63,24 +63,28 @@ delay that grows with the line's load.
 
 ## Results
 
-`flow/run` in the CI run on a clean clone of a78ab9a gave these figures, from the routed layout with the flow's OpenRCX
-parasitics (one nominal extraction, used at both libraries).
+`flow/run`, run by hand on the present RTL and flow settings, gave these figures, from the routed
+layout with the flow's OpenRCX parasitics (one nominal extraction, used at both libraries).
 
 | Figure | Slow library | Fast library |
 |---|---|---|
-| Worst slack | 0.0109 ns (setup) | 0.1382 ns (hold) |
-| Enable spread | 4.24 ps | 4.19 ps |
+| Worst slack | 0.0205 ns (setup) | 0.1262 ns (hold) |
+| Enable spread | 7.83 ps | 5.89 ps |
 | Routing violations | 0 | |
 
-The die is 95.04 µm by 98.28 µm and holds 96 cells besides the fill cells. A run of `flow/run` by hand took 2 min 32 s
+The die is 95.04 µm by 98.28 µm and holds 125 cells besides the fill cells. A run of `flow/run` by hand took 2 min 32 s
 of wall time and 168 s of CPU (user and system) on a machine shared with other jobs.
 
 At the slow library a register alone takes about 0.55 ns of the 0.833 ns period (clock to Q with its
 loads, and setup), so a register-to-register path has room for about two small gates. The counter's
 choice of run, hold or load is therefore registered a clock ahead of its use, with the code to load,
-and its next state is one AND-OR per bit. The worst path left is the capture of that code (two gates
-from the synchronizer), with 10.9 ps to spare. An earlier RTL, whose next state decoded the freeze on
-the way (three gates), missed setup by 0.0996 ns with the same flow, and neither the flow's timing
-repair, a clock tree of sg13g2_buf_16, tighter ABC delay targets nor OpenROAD's restructure closed it.
+and its next state is one AND-OR per bit. The first frozen clock and test_code's Johnson state are
+registered a clock ahead of the load, and the flag that clears an illegal count is one NAND gate after
+the count. Synthesis maps for area (ABC_AREA), because the speed script built that flag from two gates.
+An earlier RTL, whose next state decoded the freeze on the way (three gates), missed setup by 0.0996 ns
+with the same flow, and neither the flow's timing repair, a clock tree of sg13g2_buf_16, tighter ABC
+delay targets nor OpenROAD's restructure closed it. The clock tree's leaves differ by up to about
+40 ps, so the slack of a path moves by tens of ps between placements; each change of the RTL was
+therefore closed on its routed result.
 
 Note that the parasitics are not cornered: both sessions use the flow's one nominal extraction.
