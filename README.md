@@ -159,7 +159,8 @@ results table:
 It prints the rows as `signoff sim` judges them and the table that it writes, and exits with the
 status of `signoff sim`. A non-zero exit means that a row missed at typical or that a run failed; a
 missed row may still be one of the open items in `signoff/pending`, which `signoff run` reports as
-OPEN. At present the baseband spur row misses at typical, so the command exits 1.
+OPEN. At present the baseband spur row misses at typical, so the command exits 1. `make branch` runs
+the same benches, and make then exits 2.
 
 and one command does the same set-up and runs the tests, first the unit tests of the measurement code,
 then `signoff run` on every configuration in `signoff/`:
