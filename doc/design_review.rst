@@ -186,7 +186,9 @@ this table is from the schematic netlists.
      - ``scripts/typical`` (``make branch``) runs gain, concurrent and folding at typical with
        ``--samples 0``, prints the table, and exits 0 only when every missed row is listed in
        ``signoff/pending``. Stretch rows gate nothing.
-     - The README's main command on a fresh clone.
+     - The README's main command on a fresh clone of 3d40750 with an empty HOME: it printed the
+       rows and the table of ``signoff sim`` and exited 1, because the baseband spur row misses at
+       typical.
    * - C2
      - high
      - tia_loop, tia_start and lo_phases took VCM from a divider. The bias block's VCM (62.5 µA
@@ -367,12 +369,13 @@ Those in the circuits are taken up one by one; the table grows as each is covere
      - CI runs 17 whole-branch transients of about 20 CPU-minutes each on the extracted array, and
        took 77 to 93 minutes of its 120 on 8 cores, so it would not finish on a smaller machine.
      - Not mended. Measured on the extracted concurrent run at slow_cold, one change at a time:
-       sine clocks save at most 17% of CPU, trapezoidal integration 25% and a reltol of 6e-4 20%,
-       but each moves a whole-branch figure by more than 0.3 dB; an abstol of 1e-10 saves 2%. About
-       78% of the CPU goes into loading the devices' equations (616 PSP devices in the array, 22 to
-       a cell), so the device count is the lever that is left.
-     - CI's wall time and CPU, recorded in the README; doc/attempts/run-time-3.md to
-       run-time-6.md; ``signoff/pending``.
+       sine clocks save at most 17% of CPU, and trapezoidal integration and a reltol of 6e-4 take
+       25% and 20% fewer Newton iterations, but each moves a whole-branch figure by more than
+       0.3 dB; an abstol of 1e-10 takes 2% fewer. About 78% of the CPU goes into loading the
+       devices' equations (616 PSP devices in the schematic array, 22 to a cell, and 596 in the
+       extracted one with its fingers merged), so the device count is the lever that is left.
+     - CI's wall time and CPU, recorded in the README (49.0 minutes and 273 CPU-minutes on a clean
+       clone of 3d40750); doc/attempts/run-time-3.md to run-time-6.md; ``signoff/pending``.
    * - E8
      - medium
      - Any of the eight states of the four-bit counter that are not Johnson states cycled for ever
@@ -391,4 +394,6 @@ Those in the circuits are taken up one by one; the table grows as each is covere
        code, which copied what ``signoff run`` decides.
      - scripts/typical prints the rows and the table that ``signoff sim`` writes and exits with its
        status; the README says what a non-zero exit means and where the open rows are listed.
-     - The README's main command on a fresh clone.
+     - The README's main command on a fresh clone of 3d40750 with an empty HOME: it printed the
+       rows and the table of ``signoff sim`` and exited 1, because the baseband spur row misses at
+       typical.

@@ -45,7 +45,7 @@ EN6 = Q_N_A and EN7 = Q_N_B, where group A is five cells and group B two cells o
 ## Results
 
 The figures below come from the run of `signoff run` on both configurations that `.ci/run` made on a
-clean clone of commit a78ab9a with an empty HOME. The whole-branch rows (gain, concurrent, folding)
+clean clone of commit 3d40750 with an empty HOME. The whole-branch rows (gain, concurrent, folding)
 run on the drawn array's extracted netlist, with Magic's capacitance and each device's fingers merged,
 and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The model's
 block runs use the same netlists. The TIA rows run on the TIA's schematic, array_iq_balance on
@@ -63,7 +63,7 @@ was the project's extracted netlist in every whole-branch and model run.
 | Sideband rejection, worse carrier | ≥ 30 dB | 39.1 | 34.1 | 41.9 | 35.0 | extracted array | concurrent |
 | Folding of a 650 MHz tone | ≥ 16 dB | 22.1 | 22.8 | 20.7 | | extracted array | folding |
 | Noise figure with the termination (model, estimate from .noise) | ≤ 8.5 dB | 9.05 | 9.56 | 9.14 | | extracted array (block runs) | model |
-| Power with both clocks running | ≤ 23 mW | 22.1 | | | | extracted array | gain |
+| Power with both clocks running | ≤ 23 mW | 22.3 | | | | extracted array | gain |
 | Carrier over other in-band tones | ≥ 20 dB | 39.1 | 34.6 | 41.4 | 34.8 | extracted array | concurrent |
 | Model less transistors, conversion gain | ≤ 1 dB | 0.58 | 0.71 | 0.33 | | extracted array | gain |
 | Largest baseband spur below the carrier (project row) | ≥ 30 dB | 15.8 | 9.6 | 14.4 | 12.4 | extracted array | concurrent |
@@ -90,9 +90,10 @@ couple (about 79 fF a pair) and so delay an I line and a Q line differently. Wit
 that the extracted devices lose put back (`make overlap`), the sideband rejection at slow_cold is
 29.0 dB, under the limit, so that row is open in `signoff/pending`. Shielding every enable line and
 driving it from sg13g2_buf_16 gave 45.7 dB at slow_cold in one run, with a larger spur, and is not
-adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power of 22.1 mW is 21.3 mW of the branch
-and 0.8 mW of the sequencer, taken from a short run of its netlist on the PDK's standard cells at the
-same corner and clock. The sequencer's figure is that of a plain synthesis of its RTL, not of the
+adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power of 22.3 mW is 21.3 mW of the branch
+and 1.0 mW of the sequencer (0.8 mW before its counter gained the registers that let it leave an
+illegal state), taken from a short run of its netlist on the PDK's standard cells at the same corner
+and clock. The sequencer's figure is that of a plain synthesis of its RTL, not of the
 routed layout with its enable lanes, whose larger drivers are not counted yet.
 
 Each whole-branch run prints `settle_mv`, the largest drift across its window (3.4 mV at typical and
@@ -124,20 +125,34 @@ row and the mixer R_on hold at four crossed corners), window.md, startup.md and 
 
 Magic writes every finger of the array as a device (2212 against the schematic's 616), so the whole
 branch runs on the extracted netlist with each device's fingers merged again, which costs about what
-the schematic array did. Read from the process table, a whole-branch run takes 19 to 23 CPU-minutes
-(concurrent at typical about 19.5, gain and concurrent at slow_cold 21 to 23), against the 6
-CPU-minute aim, so the whole-branch benches allow 60 minutes a run. The gain bench also runs the
-model's block simulations, about 2 CPU-minutes, and so does the model bench at each corner; the flow
-script takes about 2.5 minutes. `.ci/run` on a clean clone of 6dbdea2 took 76.6 minutes of wall time
-and 425 CPU-minutes with an empty HOME on 8 cores, with nothing else running, and gave every figure of
-the table above again. On a clean clone of a78ab9a it took 92.7 minutes of wall time
-and 463 CPU-minutes with an empty HOME on 8 cores, while the README's main command on a fresh clone
-(77 CPU-minutes) shared the cores for 39 minutes and a `make mismatch-blocks` run for about 10. On a
-clean clone of d2c6b93, before the model and the flow, it took 78.3 minutes of wall time and 404
-CPU-minutes, while one other whole-branch run shared the cores for about 30 minutes.
-A reltol of 1e-3 halves
-a run but moves sbr_db by more than the 1 dB bound (doc/attempts/run-time-1.md, run-time-2.md and
-reltol-1.md). The run time is an open item in `signoff/pending`.
+the schematic array did. On the machine of the earlier records a whole-branch run took 19 to 23
+CPU-minutes, read from the process table, the gain and concurrent runs at slow_cold being the longest.
+ngspice's own count for the concurrent run at slow_cold, with four runs sharing 8 cores, was 1,359
+CPU-seconds (22.7 CPU-minutes) for 20,347 accepted and 5,488 rejected time points, 78% of it in
+loading the devices' equations (doc/attempts/run-time-3.md). That is against the 6 CPU-minute aim, so
+the whole-branch benches allow 60 minutes a run. The gain bench also runs the model's block
+simulations, about 1 to 2 CPU-minutes, and so does the model bench at each corner; the flow script
+takes 1 to 2.5 minutes.
+
+`.ci/run` on a clean clone of 3d40750 with an empty HOME took 49.0 minutes of wall time and 273
+CPU-minutes (16,300 s user and 72 s system) on 8 cores, with nothing else running, and gave every
+figure of the table above. The machine of that run has faster cores than the earlier one: on it each
+whole-branch run took 13.4 to 15.6 minutes from its deck to its log (16.5 to 17.9 for the gain runs,
+with the model's block runs), eight at a time on the 8 cores, so at most that many CPU-minutes. On the
+earlier machine, on 8 cores, a clean clone of 6dbdea2 took 76.6 minutes of wall time and 425
+CPU-minutes with nothing else running; a clean clone of a78ab9a took 92.7 minutes and 463 CPU-minutes
+while the README's main command (77 CPU-minutes) shared the cores for 39 minutes and a `make
+mismatch-blocks` run for about 10; and a clean clone of d2c6b93, before the model and the flow, took
+78.3 minutes and 404 CPU-minutes while one other whole-branch run shared the cores for about 30
+minutes.
+
+Each attempt to shorten a run was measured on the extracted concurrent run at slow_cold, one change at
+a time, and kept only where every whole-branch figure moved by less than 0.3 dB. A reltol of 1e-3
+halves a run but moves sbr_db by more than 1 dB (doc/attempts/run-time-1.md, run-time-2.md and
+reltol-1.md). Sine sources for the clocks save at most 17% of CPU, and trapezoidal integration and a
+reltol of 6e-4 take 25% and 20% fewer Newton iterations, but each moves sbr_db or spur_db by more
+than 0.3 dB; an abstol of 1e-10 takes 2% fewer (run-time-3.md to run-time-6.md). None is kept, and
+the run time is an open item in `signoff/pending`.
 
 ## Running it
 
@@ -159,8 +174,9 @@ results table:
 It prints the rows as `signoff sim` judges them and the table that it writes, and exits with the
 status of `signoff sim`. A non-zero exit means that a row missed at typical or that a run failed; a
 missed row may still be one of the open items in `signoff/pending`, which `signoff run` reports as
-OPEN. At present the baseband spur row misses at typical, so the command exits 1. `make branch` runs
-the same benches, and make then exits 2.
+OPEN. At present the baseband spur row misses at typical, so the command exits 1: on a fresh clone of
+3d40750 with an empty HOME it did so after 16.8 minutes of wall time and 44.8 CPU-minutes on 8 cores,
+set-up and build included. `make branch` runs the same benches, and make then exits 2.
 
 and one command does the same set-up and runs the tests, first the unit tests of the measurement code,
 then `signoff run` on every configuration in `signoff/`:

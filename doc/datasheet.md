@@ -77,7 +77,7 @@ block simulations at the same corner), the schematic, or the extracted layout of
 whole-branch figures run on Magic's extraction of the drawn array, with each device's fingers merged,
 and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The mismatch
 column holds the worst of eight fixed-seed samples at typical. Every figure below comes from `.ci/run`
-on a clean clone of commit a78ab9a, unless the run column says otherwise.
+on a clean clone of commit 3d40750, unless the run column says otherwise.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Made on | Run |
 |---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ on a clean clone of commit a78ab9a, unless the run column says otherwise.
 | Sideband rejection, worse carrier (dB) | ≥ 30 | 39.1 | 34.1 | 41.9 | 35.0 | extracted array | concurrent bench |
 | Folding of a 650 MHz tone (dB) | ≥ 16 | 22.1 | 22.8 | 20.7 | | extracted array | folding bench |
 | Noise figure with the termination (dB) | ≤ 8.5 | 9.05 | 9.56 | 9.14 | | model | model bench |
-| Power, both clocks running (mW) | ≤ 23 | 22.1 | | | | extracted array | gain bench |
+| Power, both clocks running (mW) | ≤ 23 | 22.3 | | | | extracted array | gain bench |
 | Carrier over other in-band tones (dB) | ≥ 20 | 39.1 | 34.6 | 41.4 | 34.8 | extracted array | concurrent bench |
 | Model less transistors, conversion gain (dB) | ≤ 1 | 0.58 | 0.71 | 0.33 | | model and extracted array | gain and model benches |
 | Largest baseband spur below the carrier (dB, project row) | ≥ 30 | 15.8 | 9.6 | 14.4 | 12.4 | extracted array | concurrent bench |
@@ -129,7 +129,7 @@ the B lines).
 
 ## Power
 
-At typical with both clocks running the branch takes 22.1 mW, of which 0.8 mW is the sequencer (a plain
+At typical with both clocks running the branch takes 22.3 mW, of which 1.0 mW is the sequencer (a plain
 synthesis of its RTL on the kit's cells at 1.2 GHz, without the routed enable lanes' larger drivers)
 and the rest the analog blocks: the array and its rails, four TIAs of
 1.5 mA each, the LO generator and the bias.

@@ -4,7 +4,8 @@ Change: sine sources in place of the pulse clocks, each through its 50 Ω as bef
 mid-rise crossing kept: the 1.4 GHz LO clock alone, the 1.2 GHz sequencer clock alone, and both.
 
 Figure, against the same deck with pulse clocks (92,114 Newton iterations, 20,347 accepted and 5,488
-rejected time points, 1,359 CPU-seconds; sbr_db 34.08, sir_db 34.61, spur_db 9.62 dB):
+rejected time points, 1,359 CPU-seconds, of which ngspice's rusage put 78% into loading the devices'
+equations; sbr_db 34.08, sir_db 34.61, spur_db 9.62 dB):
 
 | Clocks | Iterations | Accepted points | CPU-s | sbr_db | sir_db | spur_db |
 |---|---|---|---|---|---|---|
