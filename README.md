@@ -151,8 +151,13 @@ a time, and kept only where every whole-branch figure moved by less than 0.3 dB.
 halves a run but moves sbr_db by more than 1 dB (doc/attempts/run-time-1.md, run-time-2.md and
 reltol-1.md). Sine sources for the clocks save at most 17% of CPU, and trapezoidal integration and a
 reltol of 6e-4 take 25% and 20% fewer Newton iterations, but each moves sbr_db or spur_db by more
-than 0.3 dB; an abstol of 1e-10 takes 2% fewer (run-time-3.md to run-time-6.md). None is kept, and
-the run time is an open item in `signoff/pending`.
+than 0.3 dB; an abstol of 1e-10 takes 2% fewer (run-time-3.md to run-time-6.md). None is kept. Two
+levers were not run, because the benches as they stand rule them out: the first 50 ns of each 150 ns
+run are settling, but the bias has not settled when the window opens (a window 50 ns later moved
+sbr_db by +1.08 dB at slow_cold, `make window`, schematic), so a shorter settling time would move the
+figures further; and the gain (560 and 860 MHz), concurrent (560 and 870 MHz) and folding (560 and
+660 MHz) benches each drive the tone pair that defines their rows, so no two of them can share a run.
+The run time is an open item in `signoff/pending`.
 
 ## Running it
 
