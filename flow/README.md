@@ -63,8 +63,9 @@ delay that grows with the line's load.
 
 ## Results
 
-`flow/run`, run by hand on the present RTL and flow settings, gave these figures, from the routed
-layout with the flow's OpenRCX parasitics (one nominal extraction, used at both libraries).
+`flow/run` in the CI runs on clean clones of 3d40750 and 685a73f gave these figures, the same in both
+and the same as a run by hand before them, from the routed layout with the flow's OpenRCX parasitics
+(one nominal extraction, used at both libraries).
 
 | Figure | Slow library | Fast library |
 |---|---|---|
