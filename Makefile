@@ -9,7 +9,7 @@ LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit signoff branch blocks startup reltol window corner-samples crossed mismatch-blocks clean freeze-exit layout overlap layout-png tester sequencer-bench plots flow
+.PHONY: all test unit signoff branch blocks startup reltol window corner-samples window-samples crossed mismatch-blocks clean freeze-exit layout overlap layout-png tester sequencer-bench plots flow
 
 all: build/sequencer.vvp build/sequencer_cells.spice layout
 
@@ -59,7 +59,7 @@ branch: all
 
 # block benches at the extreme corners
 blocks: all
-	$(SIGNOFF) sim -j 3 signoff/grovemix.toml lo_phases array_dc bias_rails --corner slow_cold,fast_hot
+	$(SIGNOFF) sim -j 4 signoff/grovemix.toml lo_phases array_dc bias_rails bias_loop --corner slow_cold,fast_hot
 
 # start-up of the whole branch from a supply ramp, recorded in doc/results
 startup: all
@@ -102,10 +102,16 @@ corner-samples: all
 	-$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml concurrent --corner fast_hot --samples 8 --out build/signoff/samples_fast_hot
 	$(PYTHON) -m grovemix.record samples doc/results/corner_samples.md
 
+# LNTA output levels at every frozen code in the mismatch samples at the extreme corners, recorded in doc/results
+window-samples: all
+	@mkdir -p doc/results
+	-$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml array_dc --corner slow_cold,fast_hot --samples 8 --out build/signoff/window_samples
+	$(PYTHON) -m grovemix.record window_samples doc/results/window_samples.md
+
 # shortest bench of each block at the crossed corners, recorded in doc/results
 crossed: all
 	@mkdir -p doc/results
-	-$(SIGNOFF) sim -j $(CORES) benches/crossed.toml tia_start tia_loop lo_phases bias_rails array_dc gm_cell --samples 0
+	-$(SIGNOFF) sim -j $(CORES) benches/crossed.toml tia_start tia_loop lo_phases bias_rails array_dc gm_cell bias_loop --samples 0
 	$(PYTHON) -m grovemix.record crossed doc/results/crossed.md
 
 # I/Q balance of array, LO and TIAs in 8 mismatch samples at typical and slow_cold, recorded in doc/results

@@ -27,8 +27,8 @@ XRT rf 0 0 rsil w=5u l=36.6u
 * coupling and gate bias, as in the branch
 XCCN rf gn cap_cmim w=100u l=100u
 XCCP rf gp cap_cmim w=73u l=73u
-XRGN gn vbn 0 rsil w=0.5u l=714u
-XRGP gp vbp 0 rsil w=0.5u l=714u
+XRGN gn vbn 0 rsil w=0.5u l=357u
+XRGP gp vbp 0 rsil w=0.5u l=357u
 
 * LNTA outputs held at VMID by R_DC
 XRDIP out_ip vmid 0 rsil w=1u l=142u

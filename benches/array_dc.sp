@@ -15,8 +15,8 @@ XBIAS iref vbn vbp vcn vcp vmid vcm ibt0 ibt1 ibt2 ibt3 vdd 0 bias
 XARRAY gn gp en0 en1 en2 en3 en4 en5 en6 en7 out_ip out_in out_qp out_qn vcn vcp vdda vssa gm_array
 
 * rail decoupling at the array
-XCVCN vcn 0 cap_cmim w=115.5u l=115.5u
-XCVCP vcp 0 cap_cmim w=163.3u l=163.3u
+XCVCN vcn 0 cap_cmim w=115u l=115u
+XCVCP vdd vcp cap_cmim w=163u l=163u
 
 * TIA bias inputs
 XLT0 ibt0 ibt0 vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2
@@ -30,18 +30,18 @@ XRS src rf 0 rsil w=5u l=36.6u
 XRT rf 0 0 rsil w=5u l=36.6u
 
 * coupling and gate bias
-XCCN rf gnc cap_cmim w=81.6u l=81.6u
+XCCN rf gnc cap_cmim w=100u l=100u
 VIGN gnc gn 0
-XCCP rf gpc cap_cmim w=81.6u l=81.6u
+XCCP rf gpc cap_cmim w=73u l=73u
 VIGP gpc gp 0
-XRBN vbn gn 0 rsil w=0.5u l=733u
-XRBP vbp gp 0 rsil w=0.5u l=733u
+XRBN vbn gn 0 rsil w=0.5u l=357u
+XRBP vbp gp 0 rsil w=0.5u l=357u
 
-* LNTA outputs held at VMID
-XRDIP out_ip vmid 0 rsil w=1u l=147u
-XRDIN out_in vmid 0 rsil w=1u l=147u
-XRDQP out_qp vmid 0 rsil w=1u l=147u
-XRDQN out_qn vmid 0 rsil w=1u l=147u
+* LNTA outputs held at VMID, with the coupling, gate bias and R_DC of the branch
+XRDIP out_ip vmid 0 rsil w=1u l=142u
+XRDIN out_in vmid 0 rsil w=1u l=142u
+XRDQP out_qp vmid 0 rsil w=1u l=142u
+XRDQN out_qn vmid 0 rsil w=1u l=142u
 
 * short-circuit output current at RF
 * Each output sees 20 pF (11 ohm at 700 MHz), so the cell current, not R_DC, takes the AC.
@@ -71,6 +71,10 @@ VE7 ei7 0 0
 .control
 set num_threads=1
 save all
+
+* take every operating point by a transient from power-up
+* At slow_cold gmin and source stepping fail on the branch's bias, and their attempts cost most of the run.
+optran 0 0 0 100n 10u 0
 op
 
 * print bias levels
@@ -80,12 +84,14 @@ let vcn_v = v(vcn)
 let vcp_v = v(vcp)
 let vmid_v = v(vmid)
 let vcm_v = v(vcm)
+let vdd_v = v(vdd)
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
 echo "vcn_v = $&vcn_v"
 echo "vcp_v = $&vcp_v"
 echo "vmid_v = $&vmid_v"
 echo "vcm_v = $&vcm_v"
+set supply = "$&vdd_v"
 
 * print LNTA output levels
 let out_ip_v = v(out_ip)
@@ -114,6 +120,43 @@ let gm_pk = real(gm_pk_ms)
 let cin = real(cin_pf)
 echo "gm_pk_ms = $&gm_pk"
 echo "cin_pf = $&cin"
+
+* LNTA output levels at each frozen code
+* The window is 0.30 V from either rail, which is what a cell's stack needs at slow_cold, and is held
+* at every corner. The enables are in EN[7:0] order, one row of eight per code, and the results are
+* kept in the const plot so that each code's operating point can read them.
+set infix = "_code"
+set suffix = "_v"
+setplot const
+compose enables values 1 1 0 0 0 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 0 0 1 1 0 0 0 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0 1 1 1 0 0 0 0 0 1 0
+let window_low = 0.3
+let window_high = $supply - 0.3
+let window_margin_v = 1
+foreach code 0 1 2 3 4 5 6 7
+  foreach line 0 1 2 3 4 5 6 7
+    let drive = enables[8*$code + $line] * $supply
+    set drive = "$&drive"
+    alter ve$line dc = $drive
+  end
+  op
+  set code_plot = "$curplot"
+  let found = v(vmid)
+  echo "vmid$infix$code$suffix = $&found"
+  foreach out out_ip out_in out_qp out_qn
+    setplot $code_plot
+    let found = v($out)
+    echo "$out$infix$code$suffix = $&found"
+    set level = "$&found"
+    setplot const
+    if $level - window_low < window_margin_v
+      let window_margin_v = $level - window_low
+    end
+    if window_high - $level < window_margin_v
+      let window_margin_v = window_high - $level
+    end
+  end
+end
+echo "window_margin_v = $&window_margin_v"
 .endc
 
 .end

@@ -15,8 +15,8 @@ XBIAS iref vbn vbp vcn vcp vmid vcm ibt0 ibt1 ibt2 ibt3 vdd 0 bias
 XARRAY gn gp en0 en1 en2 en3 en4 en5 en6 en7 out_ip out_in out_qp out_qn vcn vcp vdd 0 gm_array
 
 * rail decoupling at the array
-XCVCN vcn 0 cap_cmim w=115.5u l=115.5u
-XCVCP vcp 0 cap_cmim w=163.3u l=163.3u
+XCVCN vcn 0 cap_cmim w=115u l=115u
+XCVCP vdd vcp cap_cmim w=163u l=163u
 
 * TIA bias inputs
 XLT0 ibt0 ibt0 vddt vddt sg13_lv_pmos w=10u l=0.4u ng=2
@@ -28,20 +28,20 @@ XLT3 ibt3 ibt3 vddt vddt sg13_lv_pmos w=10u l=0.4u ng=2
 XRRF rf 0 0 rsil w=5u l=18.3u
 
 * coupling and gate bias
-XCCN rf gn cap_cmim w=81.6u l=81.6u
-XCCP rf gp cap_cmim w=81.6u l=81.6u
-XRBN vbn gn 0 rsil w=0.5u l=733u
-XRBP vbp gp 0 rsil w=0.5u l=733u
+XCCN rf gn cap_cmim w=100u l=100u
+XCCP rf gp cap_cmim w=73u l=73u
+XRBN vbn gn 0 rsil w=0.5u l=357u
+XRBP vbp gp 0 rsil w=0.5u l=357u
 
 * LNTA outputs: R_DC to VMID, C_AC into a mixer and TIA stand-in
-XRDIP out_ip vmid 0 rsil w=1u l=147u
-XRDIN out_in vmid 0 rsil w=1u l=147u
-XRDQP out_qp vmid 0 rsil w=1u l=147u
-XRDQN out_qn vmid 0 rsil w=1u l=147u
-XCAIP out_ip mip cap_cmim w=57.7u l=57.7u
-XCAIN out_in min cap_cmim w=57.7u l=57.7u
-XCAQP out_qp mqp cap_cmim w=57.7u l=57.7u
-XCAQN out_qn mqn cap_cmim w=57.7u l=57.7u
+XRDIP out_ip vmid 0 rsil w=1u l=142u
+XRDIN out_in vmid 0 rsil w=1u l=142u
+XRDQP out_qp vmid 0 rsil w=1u l=142u
+XRDQN out_qn vmid 0 rsil w=1u l=142u
+XCAIP out_ip mip cap_cmim w=82u l=82u
+XCAIN out_in min cap_cmim w=82u l=82u
+XCAQP out_qp mqp cap_cmim w=82u l=82u
+XCAQN out_qn mqn cap_cmim w=82u l=82u
 XRMIP mip 0 0 rsil w=2u l=14.7u
 XRMIN min 0 0 rsil w=2u l=14.7u
 XRMQP mqp 0 0 rsil w=2u l=14.7u

@@ -31,8 +31,8 @@ XCCN rf gnc cap_cmim w=100u l=100u
 XCCP rf gpc cap_cmim w=73u l=73u
 VIGN gnc gn 0
 VIGP gpc gp 0
-XRGN gn vbn 0 rsil w=0.5u l=714u
-XRGP gp vbp 0 rsil w=0.5u l=714u
+XRGN gn vbn 0 rsil w=0.5u l=357u
+XRGP gp vbp 0 rsil w=0.5u l=357u
 CWGN gn 0 30f
 CWGP gp 0 30f
 

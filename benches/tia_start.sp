@@ -28,7 +28,7 @@ RREFA vdda irefa 1meg
 XA oap oan iap ian vcma irefa vdda 0 tia_bench
 .ic v(oap)={vdd} v(oan)={vdd} v(iap)={vdd} v(ian)={vdd}
 * hint the bias block's own levels, so that the operating point converges without its transient fallback
-.nodeset v(xa.vmid)={vdd/2} v(xa.xbias.vqfb)={vdd/4} v(vcma)=0.25 v(xa.xbias.vrs)=0.5
+.nodeset v(xa.vmid)={vdd/2} v(xa.xbias.vqfb)={vdd/4} v(vcma)=0.25 v(xa.xbias.xref.vrs)=0.5
 
 * copy b: supply and reference current ramp up together in 10 ns
 VDDB vddb 0 pwl(0 0 10n {vdd})

@@ -44,7 +44,7 @@ XMDP2 CP ENT VDD VDD sg13_lv_pmos w=1.7u l=0.13u ng=2
 * gate charge compensation
 * Each turn-on releases about 4.7 fC into GN and takes about 4.3 fC from GP, as the input devices leave
 * triode. These dummies take the charge back on the same edges, so that GN and GP do not shift by the
-* mean charge of the running cells and recover through the 10 kohm gate bias for 150 ns. The nMOS dummy
+* mean charge of the running cells and recover through the gate bias for about 100 ns. The nMOS dummy
 * has an inverter of its own, so that it loads neither driver path.
 XMCI1 ENC EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMCI2 ENC EN VDD VDD sg13_lv_pmos w=2u l=0.13u

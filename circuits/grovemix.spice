@@ -7,9 +7,11 @@
 * C_cn and C_cp sit in series with about 2 pF and 0.6 pF of gate; 15 pF and 8 pF lose under 1 dB there.
 xccn RF GN cap_cmim w=100u l=100u
 xccp RF GP cap_cmim w=73u l=73u
-* 10 kohm keeps the gate-bias noise and the RF shunt small (at least 5 kohm), with corners near 1 and 2 MHz
-xrgn GN VBN VSS rsil w=0.5u l=714u
-xrgp GP VBP VSS rsil w=0.5u l=714u
+* 5 kohm keeps the gate-bias noise under 1% of the source's and the RF shunt small. Both gates start
+* from 0 V at power-up, where every enabled cell's pMOS is fully on and its nMOS off, so they must reach
+* their bias quickly: with 5 kohm GN settles with about 110 ns and GP with about 45 ns.
+xrgn GN VBN VSS rsil w=0.5u l=357u
+xrgp GP VBP VSS rsil w=0.5u l=357u
 
 * transconductor array and its rails
 xarray GN GP EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 OUT_IP OUT_IN OUT_QP OUT_QN VCN VCP VDD VSS gm_array

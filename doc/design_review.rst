@@ -353,7 +353,8 @@ Review of the drawn array and the as-built bias
 -----------------------------------------------
 
 A review of the drawn array, the bias as built and the project around them found the faults below.
-Those in the circuits are taken up one by one; the table grows as each is covered.
+Those in the circuits are taken up one by one; the table grows as each is covered. Figures are from
+the runs named, on the extracted array with the other blocks' schematics.
 
 .. list-table::
    :header-rows: 1
@@ -364,6 +365,31 @@ Those in the circuits are taken up one by one; the table grows as each is covere
      - Failing case
      - Fix
      - Covered by
+   * - E1
+     - high
+     - The bias block holds three feedback amplifiers (the VCN and VCP regulators and the VMID
+       buffer) that nothing showed stable. Broken at its sense gate with the branch's loads, the VCN
+       loop crossed at about 18 MHz beside its rail's pole and kept 45.1° at fast_hot and typical.
+     - CCN (3 pF) moved from the amplifier output to VSS to a Miller position across the bleeder,
+       which splits the two poles: 66.3°, 71.7° and 67.5° at typical, slow_cold and fast_hot,
+       crossing at 10.9 to 12.3 MHz. VCP keeps 71° or more and VMID 104° or more, with 10 to 11 dB
+       of DC loop gain with cells on, which leaves VMID's closed-loop output resistance as the
+       largest term of the output window after the cells' imbalance.
+     - bias_loop (reset and the frozen codes with the fewest and the most cells on) and the rows
+       ``vcn_stability``, ``vcp_stability`` and ``vmid_stability`` at the three corners, and at the
+       crossed corners in ``make crossed``; the failure note on the VCN loop.
+   * - E2
+     - medium
+     - The cells' n/p balance rested on two single-finger replica devices. In eight samples at
+       slow_cold the imbalance spread from −7.9 to +3.3% and the LNTA outputs left their window in
+       two samples.
+     - Each of the two devices is eight separate one-finger devices, because the kit draws a
+       device's 2 nm length error once per instance. The spread is now −4.4 to −0.4%, and the
+       smallest margin to the window in those samples is 44 mV. The netlist says where the layout
+       must place them.
+     - array_dc at every frozen code with the rows ``output_window`` (three corners) and
+       ``output_window_mismatch`` (typical samples), and ``make window-samples`` at slow_cold and
+       fast_hot (doc/results/window_samples.md); the failure note on the replicas.
    * - E7
      - high
      - CI runs 17 whole-branch transients of about 20 CPU-minutes each on the extracted array, and

@@ -82,6 +82,8 @@ class Run:
 
 STARTUP_NODES = ("vbn", "vbp", "xlnta.gn", "xlnta.gp", "vcn", "vcp", "vmid", "vcm", "out_ip", "out_in", "out_qp", "out_qn")
 STARTUP_TOLERANCE = 1e-3
+OUTPUT_TOLERANCE = 10e-3
+OUTPUT_NODES = ("out_ip", "out_in", "out_qp", "out_qn", "vmid") + tuple(f"cm_{name.lower()}" for name in OUTPUTS)
 
 
 def startup_figures(table, step=20e-12, tail=100e-9):
@@ -90,7 +92,9 @@ def startup_figures(table, step=20e-12, tail=100e-9):
     Each node is first averaged over a trailing 20 ns, which holds whole IF, LO and clock periods, so that the
     switching ripple of the running branch does not count as unsettled. The final value is the last average,
     so each node also reports how far it still moved over the run's last 100 ns; a node that moved more than
-    the tolerance there has not settled within the run, whatever its settling time reads.
+    the tolerance there has not settled within the run, whatever its settling time reads. The LNTA outputs,
+    VMID and the TIA output common modes also report when they came within 10 mV, and output_settle_ns is
+    the latest of those.
     """
     time = waves.column(table, "time")
     nodes = {name.split(".")[-1]: waves.column(table, f"v(xdut.{name})") for name in STARTUP_NODES}
@@ -106,7 +110,10 @@ def startup_figures(table, step=20e-12, tail=100e-9):
             raise MeasureError("the start-up run is too short to judge its settling")
         found[f"{name}_settle_ns"] = 1e9 * measure.settle_time(grid[span - 1:], average, average[-1], STARTUP_TOLERANCE)
         found[f"{name}_end_drift_mv"] = 1e3 * (average[-1] - average[-1 - back])
+        if name in OUTPUT_NODES:
+            found[f"{name}_within_10mv_ns"] = 1e9 * measure.settle_time(grid[span - 1:], average, average[-1], OUTPUT_TOLERANCE)
         unsettled += abs(found[f"{name}_end_drift_mv"]) > 1e3 * STARTUP_TOLERANCE
     found["bias_settle_ns"] = max(value for name, value in found.items() if name.endswith("_settle_ns"))
+    found["output_settle_ns"] = max(found[f"{name}_within_10mv_ns"] for name in OUTPUT_NODES)
     found["unsettled_nodes"] = unsettled
     return found

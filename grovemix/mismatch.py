@@ -143,7 +143,7 @@ def document():
         "## Array",
         "",
         "The array bench drives the RF node from 50 Ω into the 50 Ω termination, through C_cn, C_cp and the",
-        "10 kΩ gate-bias resistors, with the enables set through the sequencer's kit buffers. It takes each",
+        "gate-bias resistors of the branch, with the enables set through the sequencer's kit buffers. It takes each",
         "LNTA's differential output current into C_AC at 700 MHz at each of the eight frozen codes, over the",
         "RF node voltage. The DFT fundamental over the codes gives each LNTA's gain, and Q against −j times I",
         "gives ε and θ. G_m,pk is the peak code's current over the mean gate voltage.",

@@ -23,6 +23,15 @@ def options(folder):
     return found[0].replace("seed=1 ", "")
 
 
+def deck_parameter(deck, name):
+    """The value in seconds of a .param of the deck that the run used, such as release=300n."""
+    found = re.findall(rf"^\.param .*\b{name}=([0-9.eE+-]+)([munp]?)\b", deck.read_text(), re.M) if deck.is_file() else []
+    if not found:
+        raise SystemExit(f"{deck} is missing or sets no {name}")
+    number, prefix = found[0]
+    return float(number) * {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[prefix]
+
+
 def figures(path):
     """{name: value} of the 'name = number' lines of a post script's log."""
     if not path.is_file():
@@ -36,22 +45,30 @@ def figures(path):
 def startup(target):
     folder = RUNS / "grovemix.sim.startup/spec/startup/typical"
     found = figures(folder / "post.log")
-    nodes = [name.removesuffix("_settle_ns") for name in found if name.endswith("_settle_ns") and name != "bias_settle_ns"]
+    nodes = [name.removesuffix("_settle_ns") for name in found
+             if name.endswith("_settle_ns") and name not in ("bias_settle_ns", "output_settle_ns")]
+    release = deck_parameter(folder / "run.sp", "release")
     lines = ["# Start-up from a supply ramp", "",
              "The whole branch was started at the typical corner with no `.nodeset` and no `.ic`, from a supply and",
-             "reference current that ramp from zero in 10 ns, and the sequencer released from reset at 12 ns. Each",
-             "node is averaged over a trailing 20 ns. Its settling time is when it last left a 1 mV band about its",
-             "value at the end of the run, and its end drift is how far it moved over the run's last 100 ns. The run",
-             f"is `make startup` (bench startup, schematic netlists), with the options {options(folder)}.", "",
-             "| Node | Settled after (ns) | End drift (mV per 100 ns) |", "|---|---|---|"]
-    lines += [f"| {node} | {found[node + '_settle_ns']:.1f} | {found[node + '_end_drift_mv']:+.1f} |" for node in nodes]
+             f"reference current that ramp from zero in 10 ns, with rst_n held low until {release * 1e9:.0f} ns. Each node is",
+             "averaged over a trailing 20 ns. Its settling time is when it last left a 1 mV band about its value at the",
+             "end of the run, and its end drift is how far it moved over the run's last 100 ns. The LNTA outputs, VMID",
+             "and the TIA output common modes also give the time at which they came within 10 mV of their final values.",
+             f"The run is `make startup` (bench startup, schematic netlists), with the options {options(folder)}.", "",
+             "| Node | Within 10 mV after (ns) | Within 1 mV after (ns) | End drift (mV per 100 ns) |", "|---|---|---|---|"]
+    for node in nodes:
+        within = found.get(node + "_within_10mv_ns")
+        lines.append(f"| {node} | {'' if within is None else f'{within:.1f}'} | {found[node + '_settle_ns']:.1f} | "
+                     f"{found[node + '_end_drift_mv']:+.1f} |")
     still = [node for node in nodes if abs(found[node + "_end_drift_mv"]) > 1.0]
     end = max(found[node + "_settle_ns"] for node in nodes)
+    lines += ["", f"The LNTA outputs, VMID and every TIA output common mode are within 10 mV of their final values "
+                  f"{found['output_settle_ns']:.0f} ns after the supply starts to rise."]
     if still:
-        lines += ["", f"The branch has not settled within the {end:.0f} ns run: {', '.join(still)} still moved by more",
-                  "than 1 mV over the run's last 100 ns, so their settling times only mark the end of the run."]
+        lines += ["", f"Not every node has settled to 1 mV within the {end:.0f} ns run: {', '.join(still)} still moved by",
+                  "more than 1 mV over the run's last 100 ns, so their 1 mV settling times only mark the end of the run."]
     else:
-        lines += ["", f"Every bias node and TIA output common mode has settled after {end:.0f} ns."]
+        lines += ["", f"Every bias node and TIA output common mode has settled to 1 mV after {end:.0f} ns."]
     return lines
 
 
@@ -67,6 +84,37 @@ def reltol(target):
             f"| 3e-4 | {loose['sbr_db']:.2f} | {loose['sir_db']:.2f} |",
             f"| 3e-5 | {tight['sbr_db']:.2f} | {tight['sir_db']:.2f} |", "",
             f"The tighter tolerance moves sbr_db by {change:+.2f} dB, which {verdict} the bound of {RELTOL_LIMIT_DB:g} dB."]
+
+
+def window_samples(target):
+    lines = ["# LNTA output window in the mismatch samples", "",
+             f"The array_dc bench was run in the {SAMPLES} fixed-seed mismatch samples at slow_cold and at fast_hot, the",
+             "corners where CI draws no samples. At each of the eight frozen codes it reads the four LNTA outputs, and",
+             "the margin is the smallest distance of any of them from its window, 0.30 V from either rail. The",
+             "imbalance is that of the cells' pMOS against their nMOS current at the peak code. The run is",
+             "`make window-samples`, on the drawn array's extracted netlist with the bias block's schematic.", "",
+             "| Sample | " + " | ".join(f"{corner} margin (V) | {corner} lowest output (V) | {corner} imbalance (%)"
+                                       for corner in ("slow_cold", "fast_hot")) + " |",
+             "|---|" + "---|---|---|" * 2]
+    misses = []
+    for seed in range(1, SAMPLES + 1):
+        row = [str(seed)]
+        for corner in ("slow_cold", "fast_hot"):
+            log = RUNS / f"window_samples/spec/array_dc/{corner}_sample_{seed}/run.log"
+            if not log.is_file():
+                raise SystemExit(f"{log} is missing: the run did not finish")
+            text = log.read_text(errors="replace")
+            margin, imbalance = printed(text, "window_margin_v"), printed(text, "imbalance_pct")
+            levels = [printed(text, f"{out}_code{code}_v") for out in ("out_ip", "out_in", "out_qp", "out_qn") for code in range(8)]
+            if margin is None or imbalance is None or None in levels:
+                raise SystemExit(f"{log} lacks the margin, the imbalance or an output level")
+            row += [f"{margin:.3f}", f"{min(levels):.3f}", f"{imbalance:+.2f}"]
+            if margin < 0:
+                misses.append(f"sample {seed} at {corner} ({margin:.3f} V)")
+        lines.append("| " + " | ".join(row) + " |")
+    verdict = (f"The outputs leave their window in {', '.join(misses)}." if misses else
+               "Every output stays inside its window at every code in every sample.")
+    return lines + ["", verdict]
 
 
 def window(target):
@@ -127,9 +175,13 @@ CROSSED_FIGURES = {
                    ("vmid_ripple_mv", "VMID ripple (mV)", "≤ 10"), ("vbn_shift_mv", "VBN shift, idle to running (mV)", ""),
                    ("vbp_shift_mv", "VBP shift, idle to running (mV)", "")],
     "array_dc": [("gm_pk_ms", "G_m,pk (mS)", ""), ("imbalance_pct", "n/p imbalance (%)", "within ±3"),
-                 ("out_ip_v", "LNTA output at peak code (V)", "0.3 to 0.78"), ("cin_pf", "RF load (pF)", "≤ 3")],
+                 ("out_ip_v", "LNTA output at peak code (V)", "0.3 to 0.78"), ("cin_pf", "RF load (pF)", "≤ 3"),
+                 ("window_margin_v", "LNTA output window margin, every code (V)", "≥ 0")],
     "gm_cell": [("window_skew_ps", "n/p window skew (ps)", "≤ 4"), ("narrowing_ps", "window narrowing (ps)", ""),
                 ("ton_n_ps", "turn-on, nMOS (ps)", ""), ("toff_n_ps", "turn-off, nMOS (ps)", "")],
+    "bias_loop": [("vcn_pm_deg", "VCN loop phase margin (deg)", "≥ 45"), ("vcn_ugf_mhz", "VCN loop crossover (MHz)", ""),
+                  ("vcp_pm_deg", "VCP loop phase margin (deg)", "≥ 45"), ("vcp_ugf_mhz", "VCP loop crossover (MHz)", ""),
+                  ("vmid_pm_deg", "VMID loop phase margin (deg)", "≥ 45"), ("vmid_dc_loop_db", "VMID DC loop gain (dB)", "")],
 }
 
 
@@ -239,7 +291,7 @@ def tester(target):
     return lines
 
 
-RECORDS = {"tester": tester, "overlap": overlap, "startup": startup, "reltol": reltol, "window": window, "samples": samples, "crossed": crossed}
+RECORDS = {"window_samples": window_samples, "tester": tester, "overlap": overlap, "startup": startup, "reltol": reltol, "window": window, "samples": samples, "crossed": crossed}
 
 
 def main(argv):

@@ -253,3 +253,47 @@ def test_outputs_with_nothing_converted_fail():
         measure.signal_to_interference_db(time, 1e-9 * z_low, 1e-9 * z_high, START, LENGTH)
     with pytest.raises(MeasureError, match="nothing was converted"):
         measure.spur_rejection_db(time, 1e-9 * z_low, 1e-9 * z_high, START, LENGTH)
+
+
+def startup_table(time, tau_of):
+    """A start-up table whose nodes settle exponentially from 0.1 V away, each with its own time constant."""
+    columns = {}
+    for name in branch.STARTUP_NODES:
+        columns[f"v(xdut.{name})"] = 0.6 - 0.1 * np.exp(-time / tau_of(name))
+    for name in branch.OUTPUTS:
+        columns[f"v(bb_{name.lower()}_p)"] = 0.25 + 0.1 * np.exp(-time / tau_of(f"cm_{name.lower()}"))
+        columns[f"v(bb_{name.lower()}_n)"] = 0.25 + 0.1 * np.exp(-time / tau_of(f"cm_{name.lower()}"))
+    return columns
+
+
+@pytest.mark.parametrize("slow", ["out_qn", "vmid", "cm_qi"])
+def test_output_settling_is_the_latest_within_10_mv(tmp_path, slow):
+    time = np.arange(0, 1000e-9, 0.5e-9)
+    write_table(tmp_path / "waves.txt", time, startup_table(time, lambda name: 40e-9 if name == slow else 20e-9))
+    found = branch.startup_figures(waves.read(tmp_path / "waves.txt"))
+    # 0.1·exp(-t/40 ns) falls to 10 mV at 92.1 ns; the 20 ns trailing average adds about 10 ns to that
+    assert found[f"{slow}_within_10mv_ns"] == pytest.approx(found["output_settle_ns"])
+    assert 95 < found["output_settle_ns"] < 110
+    assert found["out_ip_within_10mv_ns" if slow != "out_ip" else "vmid_within_10mv_ns"] < 60
+    assert "vcn_within_10mv_ns" not in found
+    assert found["unsettled_nodes"] == 0
+
+
+def test_output_still_moving_at_the_end_counts_as_unsettled(tmp_path):
+    time = np.arange(0, 1000e-9, 0.5e-9)
+    columns = startup_table(time, lambda name: 20e-9)
+    columns["v(xdut.out_ip)"] = 0.6 - 0.1e6 * time
+    write_table(tmp_path / "waves.txt", time, columns)
+    found = branch.startup_figures(waves.read(tmp_path / "waves.txt"))
+    assert found["out_ip_end_drift_mv"] == pytest.approx(-10.0, rel=0.01)
+    assert found["unsettled_nodes"] == 1
+    assert found["output_settle_ns"] > 850
+
+
+def test_startup_table_without_a_node_fails(tmp_path):
+    time = np.arange(0, 1000e-9, 0.5e-9)
+    columns = startup_table(time, lambda name: 20e-9)
+    del columns["v(xdut.vmid)"]
+    write_table(tmp_path / "waves.txt", time, columns)
+    with pytest.raises(MeasureError, match="vmid"):
+        branch.startup_figures(waves.read(tmp_path / "waves.txt"))
