@@ -72,9 +72,6 @@ VE7 ei7 0 0
 set num_threads=1
 save all
 
-* take every operating point by a transient from power-up
-* At slow_cold gmin and source stepping fail on the branch's bias, and their attempts cost most of the run.
-optran 0 0 0 100n 10u 0
 op
 
 * print bias levels

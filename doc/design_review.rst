@@ -370,11 +370,12 @@ the runs named, on the extracted array with the other blocks' schematics.
      - The bias block holds three feedback amplifiers (the VCN and VCP regulators and the VMID
        buffer) that nothing showed stable. Broken at its sense gate with the branch's loads, the VCN
        loop crossed at about 18 MHz beside its rail's pole and kept 45.1° at fast_hot and typical.
-     - CCN (3 pF) moved from the amplifier output to VSS to a Miller position across the bleeder,
-       which splits the two poles: 66.3°, 71.7° and 67.5° at typical, slow_cold and fast_hot,
-       crossing at 10.9 to 12.3 MHz. VCP keeps 71° or more and VMID 104° or more, with 10 to 11 dB
-       of DC loop gain with cells on, which leaves VMID's closed-loop output resistance as the
-       largest term of the output window after the cells' imbalance.
+     - CCN (3 pF) now returns the amplifier output to VCN instead of VSS, a Miller capacitor
+       across the bleeder, which splits the two poles: 66.3°, 71.7° and 67.5° at typical, slow_cold
+       and fast_hot, crossing at 10.9 to 12.3 MHz, and 65.2° or more at the four crossed corners.
+       VCP keeps 71° or more and VMID 104° or more. VMID's DC loop gain stays at 10 to 11 dB with
+       cells on, so VMID moves with the cells' imbalance (26 mV at slow_cold, code 0); the output
+       window holds without more gain.
      - bias_loop (reset and the frozen codes with the fewest and the most cells on) and the rows
        ``vcn_stability``, ``vcp_stability`` and ``vmid_stability`` at the three corners, and at the
        crossed corners in ``make crossed``; the failure note on the VCN loop.
@@ -390,6 +391,21 @@ the runs named, on the extracted array with the other blocks' schematics.
      - array_dc at every frozen code with the rows ``output_window`` (three corners) and
        ``output_window_mismatch`` (typical samples), and ``make window-samples`` at slow_cold and
        fast_hot (doc/results/window_samples.md); the failure note on the replicas.
+   * - E3
+     - medium
+     - Start-up from a supply ramp had not been run on the present circuits. Run with the sequencer
+       released at 12 ns, it put VMID at 0.87 V and the LNTA outputs at 1.04 V within 100 ns, and both
+       were still falling by 18 and 31 mV per 100 ns at 1 µs, because GN and GP start at 0 V, where an
+       enabled cell's nMOS is off and its pMOS fully on.
+     - rst_n holds every cell off for 500 ns after the supply starts to rise (the datasheet's
+       power-up time), and the gate-bias resistors are 5 kΩ, so that GN and GP settle with about
+       110 and 45 ns. Equal time constants alone would not help, because the two gates' errors add.
+       With this, the LNTA outputs rise by up to 68 mV above their final values at the release and
+       are within 10 mV of them 773 ns after the supply starts to rise, and every bias node is within
+       1 mV after 998 ns (typical, extracted array).
+     - ``make startup``, recorded in doc/results/startup.md with the time at which the LNTA
+       outputs, VMID and every TIA output common mode are within 10 mV of their final values; the
+       failure note on the gate bias at start-up.
    * - E7
      - high
      - CI runs 17 whole-branch transients of about 20 CPU-minutes each on the extracted array, and

@@ -83,24 +83,26 @@ class Run:
 STARTUP_NODES = ("vbn", "vbp", "xlnta.gn", "xlnta.gp", "vcn", "vcp", "vmid", "vcm", "out_ip", "out_in", "out_qp", "out_qn")
 STARTUP_TOLERANCE = 1e-3
 OUTPUT_TOLERANCE = 10e-3
+# 100 ns holds whole periods of both tones, the clocks and their products, which are all multiples of 10 MHz
+STARTUP_SPAN = 100e-9
 OUTPUT_NODES = ("out_ip", "out_in", "out_qp", "out_qn", "vmid") + tuple(f"cm_{name.lower()}" for name in OUTPUTS)
 
 
 def startup_figures(table, step=20e-12, tail=100e-9):
     """Time for each bias node, and each TIA output common mode, to come within 1 mV of its final value.
 
-    Each node is first averaged over a trailing 20 ns, which holds whole IF, LO and clock periods, so that the
-    switching ripple of the running branch does not count as unsettled. The final value is the last average,
-    so each node also reports how far it still moved over the run's last 100 ns; a node that moved more than
-    the tolerance there has not settled within the run, whatever its settling time reads. The LNTA outputs,
-    VMID and the TIA output common modes also report when they came within 10 mV, and output_settle_ns is
-    the latest of those.
+    Each node is first averaged over a trailing 100 ns, which holds whole periods of the tones, the clocks and
+    their products, so that neither the switching ripple nor the converted tones count as unsettled. The final
+    value is the last average, so each node also reports how far it still moved over the run's last 100 ns; a
+    node that moved more than the tolerance there has not settled within the run, whatever its settling time
+    reads. The LNTA outputs, VMID and the TIA output common modes also report when they came within 10 mV,
+    and output_settle_ns is the latest of those.
     """
     time = waves.column(table, "time")
     nodes = {name.split(".")[-1]: waves.column(table, f"v(xdut.{name})") for name in STARTUP_NODES}
     nodes |= {f"cm_{name.lower()}": (waves.column(table, f"v(bb_{name.lower()}_p)") + waves.column(table, f"v(bb_{name.lower()}_n)")) / 2
               for name in OUTPUTS}
-    span, back = int(round(SETTLE_SPAN / step)), int(round(tail / step))
+    span, back = int(round(STARTUP_SPAN / step)), int(round(tail / step))
     grid = np.arange(time[0], time[-1] + step / 2, step)
     found, unsettled = {}, 0
     for name, value in nodes.items():

@@ -51,10 +51,13 @@ def startup(target):
     lines = ["# Start-up from a supply ramp", "",
              "The whole branch was started at the typical corner with no `.nodeset` and no `.ic`, from a supply and",
              f"reference current that ramp from zero in 10 ns, with rst_n held low until {release * 1e9:.0f} ns. Each node is",
-             "averaged over a trailing 20 ns. Its settling time is when it last left a 1 mV band about its value at the",
+             "averaged over a trailing 100 ns, whole periods of both tones, the clocks and their products, so that",
+             "the converted tones on the LNTA outputs do not count as unsettled, and each time below lags by up to",
+             "that much. A node's settling time is when it last left a 1 mV band about its value at the",
              "end of the run, and its end drift is how far it moved over the run's last 100 ns. The LNTA outputs, VMID",
              "and the TIA output common modes also give the time at which they came within 10 mV of their final values.",
-             f"The run is `make startup` (bench startup, schematic netlists), with the options {options(folder)}.", "",
+             f"The run is `make startup` (bench startup, on the drawn array's extracted netlist with the other blocks' schematics),",
+             f"with the options {options(folder)}.", "",
              "| Node | Within 10 mV after (ns) | Within 1 mV after (ns) | End drift (mV per 100 ns) |", "|---|---|---|---|"]
     for node in nodes:
         within = found.get(node + "_within_10mv_ns")
@@ -93,7 +96,7 @@ def window_samples(target):
              "the margin is the smallest distance of any of them from its window, 0.30 V from either rail. The",
              "imbalance is that of the cells' pMOS against their nMOS current at the peak code. The run is",
              "`make window-samples`, on the drawn array's extracted netlist with the bias block's schematic.", "",
-             "| Sample | " + " | ".join(f"{corner} margin (V) | {corner} lowest output (V) | {corner} imbalance (%)"
+             "| Sample | " + " | ".join(f"{corner} margin (V) | {corner} outputs, lowest to highest (V) | {corner} imbalance (%)"
                                        for corner in ("slow_cold", "fast_hot")) + " |",
              "|---|" + "---|---|---|" * 2]
     misses = []
@@ -108,7 +111,7 @@ def window_samples(target):
             levels = [printed(text, f"{out}_code{code}_v") for out in ("out_ip", "out_in", "out_qp", "out_qn") for code in range(8)]
             if margin is None or imbalance is None or None in levels:
                 raise SystemExit(f"{log} lacks the margin, the imbalance or an output level")
-            row += [f"{margin:.3f}", f"{min(levels):.3f}", f"{imbalance:+.2f}"]
+            row += [f"{margin:.3f}", f"{min(levels):.3f} to {max(levels):.3f}", f"{imbalance:+.2f}"]
             if margin < 0:
                 misses.append(f"sample {seed} at {corner} ({margin:.3f} V)")
         lines.append("| " + " | ".join(row) + " |")

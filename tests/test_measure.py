@@ -271,10 +271,11 @@ def test_output_settling_is_the_latest_within_10_mv(tmp_path, slow):
     time = np.arange(0, 1000e-9, 0.5e-9)
     write_table(tmp_path / "waves.txt", time, startup_table(time, lambda name: 40e-9 if name == slow else 20e-9))
     found = branch.startup_figures(waves.read(tmp_path / "waves.txt"))
-    # 0.1·exp(-t/40 ns) falls to 10 mV at 92.1 ns; the 20 ns trailing average adds about 10 ns to that
+    # The 100 ns trailing average of 0.1·exp(-t/τ) is 0.1·(τ/100 ns)·(exp(100 ns/τ) - 1)·exp(-t/τ), which
+    # falls to 10 mV at 151.9 ns for τ = 40 ns and at 113.7 ns for τ = 20 ns.
     assert found[f"{slow}_within_10mv_ns"] == pytest.approx(found["output_settle_ns"])
-    assert 95 < found["output_settle_ns"] < 110
-    assert found["out_ip_within_10mv_ns" if slow != "out_ip" else "vmid_within_10mv_ns"] < 60
+    assert found["output_settle_ns"] == pytest.approx(151.9, abs=1.0)
+    assert found["out_ip_within_10mv_ns" if slow != "out_ip" else "vmid_within_10mv_ns"] == pytest.approx(113.7, abs=1.0)
     assert "vcn_within_10mv_ns" not in found
     assert found["unsettled_nodes"] == 0
 

@@ -45,12 +45,16 @@ EN6 = Q_N_A and EN7 = Q_N_B, where group A is five cells and group B two cells o
 ## Results
 
 The figures below come from the run of `signoff run` on both configurations that `.ci/run` made on a
-clean clone of commit 3d40750 with an empty HOME. The whole-branch rows (gain, concurrent, folding)
+clean clone of commit c3daf64 with an empty HOME. The whole-branch rows (gain, concurrent, folding)
 run on the drawn array's extracted netlist, with Magic's capacitance and each device's fingers merged,
 and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The model's
-block runs use the same netlists. The TIA rows run on the TIA's schematic, array_iq_balance on
-Magic's extraction of the array alone, and the sequencer rows on its RTL (Icarus) and on its routed
-layout (flow). The mismatch column holds the worst of eight fixed-seed samples at the typical corner.
+block runs use the same netlists. The TIA rows run on the TIA's schematic, the bias loop and output
+window rows on the bias block's schematic with the extracted array, array_iq_balance on Magic's
+extraction of the array alone, and the sequencer rows on its RTL (Icarus) and on its routed
+layout (flow). The mismatch column holds the worst of eight fixed-seed samples at the typical corner. In that run
+array_dc gave no value in one typical sample, whose operating point the bench then took by a transient
+that failed; the bench now takes ngspice's usual operating point, and the output window's sample
+figure comes from the CI run named under Run times.
 `signoff` labels every figure of `signoff/grovemix.toml` as schematic in its table, because that
 configuration is of kind models and draws only one of its cells; the run folders show that the array
 was the project's extracted netlist in every whole-branch and model run.
@@ -58,19 +62,23 @@ was the project's extracted netlist in every whole-branch and model run.
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
 | Conversion gain, 550 MHz carrier | ≥ 20 dB | 27.3 | 23.5 | 29.9 | | extracted array | gain |
-| Conversion gain, 850 MHz carrier | ≥ 20 dB | 27.5 | 23.7 | 30.1 | | extracted array | gain |
-| Gain flatness between the carriers | ≤ 2 dB | 0.25 | 0.24 | 0.26 | | extracted array | gain |
-| Sideband rejection, worse carrier | ≥ 30 dB | 39.1 | 34.1 | 41.9 | 35.0 | extracted array | concurrent |
-| Folding of a 650 MHz tone | ≥ 16 dB | 22.1 | 22.8 | 20.7 | | extracted array | folding |
-| Noise figure with the termination (model, estimate from .noise) | ≤ 8.5 dB | 9.05 | 9.56 | 9.14 | | extracted array (block runs) | model |
-| Power with both clocks running | ≤ 23 mW | 22.3 | | | | extracted array | gain |
-| Carrier over other in-band tones | ≥ 20 dB | 39.1 | 34.6 | 41.4 | 34.8 | extracted array | concurrent |
-| Model less transistors, conversion gain | ≤ 1 dB | 0.58 | 0.71 | 0.33 | | extracted array | gain |
-| Largest baseband spur below the carrier (project row) | ≥ 30 dB | 15.8 | 9.6 | 14.4 | 12.4 | extracted array | concurrent |
+| Conversion gain, 850 MHz carrier | ≥ 20 dB | 27.6 | 23.7 | 30.2 | | extracted array | gain |
+| Gain flatness between the carriers | ≤ 2 dB | 0.24 | 0.23 | 0.26 | | extracted array | gain |
+| Sideband rejection, worse carrier | ≥ 30 dB | 39.4 | 34.5 | 41.6 | 32.1 | extracted array | concurrent |
+| Folding of a 650 MHz tone | ≥ 16 dB | 22.2 | 22.7 | 20.6 | | extracted array | folding |
+| Noise figure with the termination (model, estimate from .noise) | ≤ 8.5 dB | 9.07 | 9.58 | 9.16 | | extracted array (block runs) | model |
+| Power with both clocks running | ≤ 23 mW | 22.9 | | | | extracted array | gain |
+| Carrier over other in-band tones | ≥ 20 dB | 39.4 | 35.1 | 41.0 | 32.8 | extracted array | concurrent |
+| Model less transistors, conversion gain | ≤ 1 dB | 0.57 | 0.71 | 0.31 | | extracted array | gain |
+| Largest baseband spur below the carrier (project row) | ≥ 30 dB | 15.6 | 9.6 | 14.4 | 12.2 | extracted array | concurrent |
 | I/Q balance of the array alone | ≥ 40 dB | 65.2 | 65.8 | 64.7 | | Magic's, alone | array |
 | TIA differential phase margin | ≥ 55° | 60.4 | 60.3 | 60.2 | | schematic | tia_loop |
 | TIA common-mode phase margin | ≥ 45° | 64.7 | 71.8 | 55.4 | | schematic | tia_loop |
-| TIA start-up, later of two starts | ≤ 50 ns | 42.1 | 40.9 | 42.8 | | schematic | tia_start |
+| TIA start-up, later of two starts | ≤ 50 ns | 37.4 | 40.8 | 42.7 | | schematic | tia_start |
+| VCN regulator phase margin (project row) | ≥ 45° | 66.3 | 71.7 | 67.5 | | bias schematic, extracted array | bias_loop |
+| VCP regulator phase margin (project row) | ≥ 45° | 71.0 | 82.8 | 71.7 | | bias schematic, extracted array | bias_loop |
+| VMID buffer phase margin (project row) | ≥ 45° | 114.9 | 119.9 | 104.1 | | bias schematic, extracted array | bias_loop |
+| LNTA outputs' distance to their window at every frozen code (project rows) | ≥ 0 V | 0.270 | 0.151 | 0.316 | 0.151 | bias schematic, extracted array | array_dc |
 | Sequencer testbench failures, enable bits unknown after reset | 0, 0 | 0, 0 | | | | RTL | sequencer |
 | Sequencer codes out of order after freeze | 0 | 0 | | | | RTL | freeze_exit |
 | Routed sequencer: routing violations, worst slack at the slow and fast libraries | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.021, 0.126 | | | | routed | flow |
@@ -90,21 +98,41 @@ couple (about 79 fF a pair) and so delay an I line and a Q line differently. Wit
 that the extracted devices lose put back (`make overlap`), the sideband rejection at slow_cold is
 29.0 dB, under the limit, so that row is open in `signoff/pending`. Shielding every enable line and
 driving it from sg13g2_buf_16 gave 45.7 dB at slow_cold in one run, with a larger spur, and is not
-adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power of 22.3 mW is 21.3 mW of the branch
-and 1.0 mW of the sequencer (0.8 mW before its counter gained the registers that let it leave an
-illegal state), taken from a short run of its netlist on the PDK's standard cells at the same corner
-and clock. The sequencer's figure is that of a plain synthesis of its RTL, not of the
+adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power of 22.9 mW is 21.9 mW of the branch
+(0.53 mW of it in the bias block's pMOS replica, which now runs at a cell's 0.5 mA) and 1.0 mW of the
+sequencer, taken from a short run of its netlist on the PDK's standard cells at the same corner and
+clock. The sequencer's figure is that of a plain synthesis of its RTL, not of the
 routed layout with its enable lanes, whose larger drivers are not counted yet.
 
-Each whole-branch run prints `settle_mv`, the largest drift across its window (3.4 mV at typical and
-7.2 mV at slow_cold in the CI run above, and up to 19.0 mV in the typical samples, whose draws differ
-from those of earlier runs since the LNTA pair became a subcircuit of its own). On the schematic
-array, `make window` moved sbr_db by −0.13 dB at typical (settle_mv 12.6) and by +1.08 dB at slow_cold
+Each whole-branch run prints `settle_mv`, the largest drift across its window (6.9 mV at typical,
+4.6 mV at slow_cold and 11.7 mV at fast_hot in the concurrent runs of the CI run above, and up to
+11.7 mV in the typical samples, whose draws differ from those of earlier runs because the bias block
+gained devices). On the schematic array, `make window` moved sbr_db by −0.13 dB at typical (settle_mv 12.6) and by +1.08 dB at slow_cold
 (settle_mv 13.9) when the window started 50 ns later, which is just outside the 1 dB bound, so the
 bias settling is an open item; that target was not rerun on the extracted array. In the CI run the
 operating point of every whole-branch run converged by source stepping at typical and slow_cold and in
 two of the typical samples, and by gmin stepping elsewhere, with no transient fallback, because the
 whole-branch decks give every node 10 GΩ to ground.
+
+The bias block's three loops, the VCN and VCP regulators and the VMID buffer, are each broken at
+their sense gate by the bias_loop bench, with the LNTA pair, C_AC, the mixers and the four TIAs
+attached, in reset and at the frozen codes with the fewest and the most cells on. The VCN loop
+crosses at 10.9 to 12.3 MHz at the three corners, and at the four crossed corners its margin is 65.2°
+or more (doc/results/crossed.md, schematic array). The VMID buffer has only 10 to 11 dB of DC loop
+gain with cells on (7.8 dB at ss, 1.08 V, 85 °C), so VMID moves with the cells' n/p imbalance: at
+slow_cold it falls by 26 mV at code 0, and the enabled output by a further 52 mV. The output window
+still holds at every frozen code at every corner and in every sample that was run, the least margin
+being 0.151 V at slow_cold without mismatch and 0.044 V in the worst of the eight slow_cold samples
+(doc/results/window_samples.md).
+
+`make startup` starts the whole branch from a 10 ns supply and reference ramp with rst_n held low for
+500 ns, on the extracted array (doc/results/startup.md). At the release the LNTA outputs rise by up to
+68 mV and VMID by 37 mV above their final values, and the LNTA outputs, VMID and every TIA output
+common mode are within 10 mV of their final values 773 ns after the supply starts to rise, every bias
+node within 1 mV after 998 ns. Those times come from 100 ns trailing averages, which hold whole
+periods of the tones and their products; the post script took them from the run's waveforms after its
+average was widened from 20 ns, which had counted the converted tones on the LNTA outputs (±5 mV) as
+unsettled and put the outputs at 1120 ns.
 
 Recorded runs apart from CI are in doc/results. gate_overlap.md (`make overlap`) and corner_samples.md
 (`make corner-samples` on a clean clone of c964541; the array drawn at 9482b22 has the same shapes
@@ -118,8 +146,10 @@ three corners. mismatch.md (`make mismatch-blocks`, extracted array and schemati
 TIAs) gives each block's errors in eight samples and the model's sideband rejection from them beside
 the branch's samples: the array alone now spreads most at typical (σ of 2.0% and 1.1°, with 30.3 dB in
 its worst sample, whose LNTA-I and LNTA-Q peak G_m differ by 6%), and the LO generator most
-at slow_cold. The others were made on the schematic array: crossed.md (`make crossed`, where every TIA
-row and the mixer R_on hold at four crossed corners), window.md, startup.md and reltol.md.
+at slow_cold. window_samples.md (`make window-samples`) and startup.md (`make startup`) are on the
+extracted array too. The others were made on the schematic array: crossed.md (`make crossed`, where
+every TIA row, every bias loop row, the output window and the mixer R_on hold at four crossed
+corners), window.md and reltol.md.
 
 ## Run times
 

@@ -77,24 +77,30 @@ block simulations at the same corner), the schematic, or the extracted layout of
 whole-branch figures run on Magic's extraction of the drawn array, with each device's fingers merged,
 and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The mismatch
 column holds the worst of eight fixed-seed samples at typical. Every figure below comes from `.ci/run`
-on a clean clone of commit 3d40750, unless the run column says otherwise.
+on a clean clone of commit c3daf64, unless the run column says otherwise, except the output window's
+sample figure, which that run could not measure in one sample and which comes from the later CI run
+that the README names.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Made on | Run |
 |---|---|---|---|---|---|---|---|
 | Conversion gain, 550 MHz carrier (dB) | ≥ 20 | 27.3 | 23.5 | 29.9 | | extracted array | gain bench |
-| Conversion gain, 850 MHz carrier (dB) | ≥ 20 | 27.5 | 23.7 | 30.1 | | extracted array | gain bench |
-| Gain flatness between the carriers (dB) | ≤ 2 | 0.25 | 0.24 | 0.26 | | extracted array | gain bench |
-| Sideband rejection, worse carrier (dB) | ≥ 30 | 39.1 | 34.1 | 41.9 | 35.0 | extracted array | concurrent bench |
-| Folding of a 650 MHz tone (dB) | ≥ 16 | 22.1 | 22.8 | 20.7 | | extracted array | folding bench |
-| Noise figure with the termination (dB) | ≤ 8.5 | 9.05 | 9.56 | 9.14 | | model | model bench |
-| Power, both clocks running (mW) | ≤ 23 | 22.3 | | | | extracted array | gain bench |
-| Carrier over other in-band tones (dB) | ≥ 20 | 39.1 | 34.6 | 41.4 | 34.8 | extracted array | concurrent bench |
-| Model less transistors, conversion gain (dB) | ≤ 1 | 0.58 | 0.71 | 0.33 | | model and extracted array | gain and model benches |
-| Largest baseband spur below the carrier (dB, project row) | ≥ 30 | 15.8 | 9.6 | 14.4 | 12.4 | extracted array | concurrent bench |
+| Conversion gain, 850 MHz carrier (dB) | ≥ 20 | 27.6 | 23.7 | 30.2 | | extracted array | gain bench |
+| Gain flatness between the carriers (dB) | ≤ 2 | 0.24 | 0.23 | 0.26 | | extracted array | gain bench |
+| Sideband rejection, worse carrier (dB) | ≥ 30 | 39.4 | 34.5 | 41.6 | 32.1 | extracted array | concurrent bench |
+| Folding of a 650 MHz tone (dB) | ≥ 16 | 22.2 | 22.7 | 20.6 | | extracted array | folding bench |
+| Noise figure with the termination (dB) | ≤ 8.5 | 9.07 | 9.58 | 9.16 | | model | model bench |
+| Power, both clocks running (mW) | ≤ 23 | 22.9 | | | | extracted array | gain bench |
+| Carrier over other in-band tones (dB) | ≥ 20 | 39.4 | 35.1 | 41.0 | 32.8 | extracted array | concurrent bench |
+| Model less transistors, conversion gain (dB) | ≤ 1 | 0.57 | 0.71 | 0.31 | | model and extracted array | gain and model benches |
+| Largest baseband spur below the carrier (dB, project row) | ≥ 30 | 15.6 | 9.6 | 14.4 | 12.2 | extracted array | concurrent bench |
 | I/Q balance of the array alone (dB) | ≥ 40 | 65.2 | 65.8 | 64.7 | | Magic's extraction | array bench |
 | TIA differential phase margin (deg) | ≥ 55 | 60.4 | 60.3 | 60.2 | | schematic | tia_loop bench |
 | TIA common-mode phase margin (deg) | ≥ 45 | 64.7 | 71.8 | 55.4 | | schematic | tia_loop bench |
-| TIA start-up, later of two starts (ns) | ≤ 50 | 42.1 | 40.9 | 42.8 | | schematic | tia_start bench |
+| TIA start-up, later of two starts (ns) | ≤ 50 | 37.4 | 40.8 | 42.7 | | schematic | tia_start bench |
+| VCN regulator phase margin (deg, project row) | ≥ 45 | 66.3 | 71.7 | 67.5 | | bias schematic, extracted array | bias_loop bench |
+| VCP regulator phase margin (deg, project row) | ≥ 45 | 71.0 | 82.8 | 71.7 | | bias schematic, extracted array | bias_loop bench |
+| VMID buffer phase margin (deg, project row) | ≥ 45 | 114.9 | 119.9 | 104.1 | | bias schematic, extracted array | bias_loop bench |
+| LNTA outputs' distance to their window, every frozen code (V, project rows) | ≥ 0 | 0.270 | 0.151 | 0.316 | 0.151 | bias schematic, extracted array | array_dc bench |
 
 The noise figure and the baseband spur miss their limits and are open items. The noise figure is an
 estimate from .noise: ngspice has no periodic noise analysis and its devices are silent in transient,
@@ -129,10 +135,39 @@ the B lines).
 
 ## Power
 
-At typical with both clocks running the branch takes 22.3 mW, of which 1.0 mW is the sequencer (a plain
+At typical with both clocks running the branch takes 22.9 mW, of which 1.0 mW is the sequencer (a plain
 synthesis of its RTL on the kit's cells at 1.2 GHz, without the routed enable lanes' larger drivers)
 and the rest the analog blocks: the array and its rails, four TIAs of
-1.5 mA each, the LO generator and the bias.
+1.5 mA each, the LO generator and the bias, whose pMOS replica runs at a cell's 0.5 mA.
+
+## Power-up
+
+Hold rst_n low while VDD and IREF come up and for at least 500 ns after VDD starts to rise. Reset
+turns every cell off, so the gate-bias networks can charge GN and GP from 0 V without the cells
+driving R_DC: with the gates low, an enabled cell's pMOS is fully on and its nMOS off.
+
+In `make startup` (typical, a 10 ns supply and IREF ramp, rst_n released at 500 ns, extracted array),
+the LNTA outputs rise by up to 68 mV above their final values at the release, and the LNTA outputs,
+VMID and every TIA output common mode are within 10 mV of their final values 773 ns after VDD starts
+to rise (100 ns averages, so up to 100 ns late). The TIA outputs' common mode is within 10 mV after
+102 ns, and every bias node within 1 mV after 998 ns.
+
+## Bias loops and output window
+
+The bias block holds three feedback loops: the VCN and VCP rail regulators and the VMID buffer. The
+bias_loop bench breaks each at its sense gate with a return-ratio probe and the branch's loads, in
+reset and at the frozen codes with the fewest (code 0) and the most (code 1) cells on.
+
+| Loop | Phase margin, typical / slow_cold / fast_hot (deg) | Crossover (MHz) | DC loop gain (dB) |
+|---|---|---|---|
+| VCN regulator | 66.3 / 71.7 / 67.5 | 12.1 / 10.9 / 12.3 | 24.2 / 22.9 / 20.9 |
+| VCP regulator | 71.0 / 82.8 / 71.7 | 6.2 / 4.9 / 6.5 | 17.2 / 14.0 / 16.3 |
+| VMID buffer | 114.9 / 119.9 / 104.1 | 15.4 / 10.7 / 19.4 | 10.8 / 10.2 / 11.0 |
+
+Each figure is the worst of the three states (the largest crossover, the smallest gain). Every LNTA
+output must stay at least 0.30 V from either rail at every frozen code, and array_dc finds it there with
+the margins of the table above. The cells' n/p balance is set by replicas of eight separate cell
+fingers, and the eight slow_cold samples of `make window-samples` keep at least 0.044 V of margin.
 
 ## Test mode
 

@@ -8,7 +8,7 @@ run that printed no such figure.
 
 | Figure | Aim | ss, 1.08 V, 85 °C, rsil and MIM wcs | ff, 1.08 V, 85 °C, rsil wcs, MIM bcs | ff, 1.08 V, −40 °C, rsil and MIM bcs | ss, 1.08 V, −40 °C, rsil wcs, MIM bcs |
 |---|---|---|---|---|---|
-| TIA start-up (ns) | ≤ 50 | 45.43 | 44.82 | 38.59 | 38.98 |
+| TIA start-up (ns) | ≤ 50 | 45.37 | 44.7 | 38.53 | 38.95 |
 | VCM (V) |  | 0.2405 | 0.284 | 0.2412 | 0.2077 |
 | TIA phase margin (deg) | ≥ 55 | 65.49 | 62.2 | 57.2 | 59.91 |
 | TIA CM phase margin (deg) | ≥ 45 | 75.61 | 62.66 | 60.24 | 70.08 |
@@ -17,18 +17,25 @@ run that printed no such figure.
 | LO edge (ps) | ≤ 60 | 59.02 | 43.47 | 39.63 | 54.54 |
 | LO gap (ps) | 0 to 50 | 15.26 | 25.86 | 24.91 | 19.27 |
 | LO rise skew (ps) | ≤ 2 | 0.001964 | 0.003571 | 0.002321 | 0.001393 |
-| VCN ripple (mV) | ≤ 10 | 10.65 | 13.05 | 13.12 | 12.87 |
-| VCP ripple (mV) | ≤ 10 | 6.434 | 7.806 | 7.807 | 7.437 |
-| VMID ripple (mV) | ≤ 10 | 2.973 | 0.5713 | 1.815 | 1.341 |
-| VBN shift, idle to running (mV) |  | 1.327 | 1.551 | 0.3953 | 0.4132 |
-| VBP shift, idle to running (mV) |  | -2.448 | -0.7789 | -0.6374 | -1.119 |
-| G_m,pk (mS) |  | 57.87 | 62.9 | 70.71 | 65.7 |
-| n/p imbalance (%) | within ±3 | -1.66 | -0.2628 | -0.7955 | -2.064 |
-| LNTA output at peak code (V) | 0.3 to 0.78 | 0.4303 | 0.5245 | 0.5052 | 0.441 |
-| RF load (pF) | ≤ 3 | 2.989 | 3.141 | 3.336 | 3.157 |
-| n/p window skew (ps) | ≤ 4 | 8.903 | 6.875 | 8.35 | 3.374 |
-| window narrowing (ps) |  | -36.87 | -26.84 | 8.603 | 3.213 |
-| turn-on, nMOS (ps) |  | 330.9 | 208.5 | 238 | 365.7 |
-| turn-off, nMOS (ps) |  | 372.2 | 231.9 | 225.3 | 364.2 |
+| VCN ripple (mV) | ≤ 10 | 10.65 | 12.91 | 12.92 | 12.68 |
+| VCP ripple (mV) | ≤ 10 | 6.427 | 7.808 | 7.827 | 7.415 |
+| VMID ripple (mV) | ≤ 10 | 2.401 | 0.9709 | 0.7175 | 0.7002 |
+| VBN shift, idle to running (mV) |  | 1.267 | 1.482 | 0.3851 | 0.4067 |
+| VBP shift, idle to running (mV) |  | -2.666 | -0.8001 | -0.7193 | -1.275 |
+| G_m,pk (mS) |  | 58.45 | 63.52 | 71.47 | 66.52 |
+| n/p imbalance (%) | within ±3 | -1.683 | -0.2572 | -0.7972 | -2.082 |
+| LNTA output at peak code (V) | 0.3 to 0.78 | 0.4315 | 0.5254 | 0.5058 | 0.4424 |
+| RF load (pF) | ≤ 3 | 2.951 | 3.103 | 3.293 | 3.117 |
+| LNTA output window margin, every code (V) | ≥ 0 | 0.1315 | 0.2254 | 0.2058 | 0.1424 |
+| n/p window skew (ps) | ≤ 4 | 8.302 | 6.965 | 8.219 | 3.053 |
+| window narrowing (ps) |  | -36.48 | -26.67 | 8.573 | 3.43 |
+| turn-on, nMOS (ps) |  | 326.6 | 205.6 | 235 | 361.4 |
+| turn-off, nMOS (ps) |  | 367.2 | 228.8 | 222.3 | 359.4 |
+| VCN loop phase margin (deg) | ≥ 45 | 94.49 | 78.46 | 65.22 | 72.23 |
+| VCN loop crossover (MHz) |  | 4.15 | 9.657 | 16.65 | 13.04 |
+| VCP loop phase margin (deg) | ≥ 45 | 121 | 85.48 | 70.48 | 82.86 |
+| VCP loop crossover (MHz) |  | 1.563 | 4.77 | 7.871 | 5.96 |
+| VMID loop phase margin (deg) | ≥ 45 | 114.8 | 108.3 | 117.6 | 114.4 |
+| VMID DC loop gain (dB) |  | 7.805 | 8.81 | 10.67 | 10.8 |
 
 This file is written by `python3 -m grovemix.record` from the run's own logs.
