@@ -372,7 +372,8 @@ the runs named, on the extracted array with the other blocks' schematics.
        loop crossed at about 18 MHz beside its rail's pole and kept 45.1° at fast_hot and typical.
      - CCN (3 pF) now returns the amplifier output to VCN instead of VSS, a Miller capacitor
        across the bleeder, which splits the two poles: 66.3°, 71.7° and 67.5° at typical, slow_cold
-       and fast_hot, crossing at 10.9 to 12.3 MHz, and 65.2° or more at the four crossed corners.
+       and fast_hot, crossing at 10.9 to 12.3 MHz, and 65.2° or more at the four crossed corners (schematic
+       array).
        VCP keeps 71° or more and VMID 104° or more. VMID's DC loop gain stays at 10 to 11 dB with
        cells on, so VMID moves with the cells' imbalance (26 mV at slow_cold, code 0); the output
        window holds without more gain.
@@ -398,8 +399,9 @@ the runs named, on the extracted array with the other blocks' schematics.
        were still falling by 18 and 31 mV per 100 ns at 1 µs, because GN and GP start at 0 V, where an
        enabled cell's nMOS is off and its pMOS fully on.
      - rst_n holds every cell off for 500 ns after the supply starts to rise (the datasheet's
-       power-up time), and the gate-bias resistors are 5 kΩ, so that GN and GP settle with about
-       110 and 45 ns. Equal time constants alone would not help, because the two gates' errors add.
+       power-up time), and the gate-bias resistors are 5 kΩ, which gives GN and GP time constants
+       of about 110 and 45 ns. Equal time constants alone would not help, because the two gates'
+       errors add.
        With this, the LNTA outputs rise by up to 68 mV above their final values at the release and
        are within 10 mV of them 773 ns after the supply starts to rise, and every bias node is within
        1 mV after 998 ns (typical, extracted array).

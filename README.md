@@ -54,7 +54,7 @@ extraction of the array alone, and the sequencer rows on its RTL (Icarus) and on
 layout (flow). The mismatch column holds the worst of eight fixed-seed samples at the typical corner. In that run
 array_dc gave no value in one typical sample, whose operating point the bench then took by a transient
 that failed; the bench now takes ngspice's usual operating point, and the output window's sample
-figure comes from the CI run named under Run times.
+figure comes from the CI run of e74145e, which gave every other figure of the table unchanged.
 `signoff` labels every figure of `signoff/grovemix.toml` as schematic in its table, because that
 configuration is of kind models and draws only one of its cells; the run folders show that the array
 was the project's extracted netlist in every whole-branch and model run.
@@ -99,7 +99,7 @@ that the extracted devices lose put back (`make overlap`), the sideband rejectio
 29.0 dB, under the limit, so that row is open in `signoff/pending`. Shielding every enable line and
 driving it from sg13g2_buf_16 gave 45.7 dB at slow_cold in one run, with a larger spur, and is not
 adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power of 22.9 mW is 21.9 mW of the branch
-(0.53 mW of it in the bias block's pMOS replica, which now runs at a cell's 0.5 mA) and 1.0 mW of the
+(about 0.5 mW of it in the bias block's pMOS replica, which now runs at a cell's 0.5 mA) and 1.0 mW of the
 sequencer, taken from a short run of its netlist on the PDK's standard cells at the same corner and
 clock. The sequencer's figure is that of a plain synthesis of its RTL, not of the
 routed layout with its enable lanes, whose larger drivers are not counted yet.
@@ -164,9 +164,11 @@ the whole-branch benches allow 60 minutes a run. The gain bench also runs the mo
 simulations, about 1 to 2 CPU-minutes, and so does the model bench at each corner; the flow script
 takes 1 to 2.5 minutes.
 
-`.ci/run` on a clean clone of 3d40750 with an empty HOME took 49.0 minutes of wall time and 273
-CPU-minutes (16,300 s user and 72 s system) on 8 cores, with nothing else running, and gave every
-figure of the table above. The machine of that run has faster cores than the earlier one: on it each
+`.ci/run` on a clean clone of e74145e with an empty HOME took 36.2 minutes of wall time and 200
+CPU-minutes (11,984 s user and 41 s system) on 8 cores, with nothing else running, and gave every
+figure of the table above; each bias_loop run took about 2 minutes and each array_dc run under one. A
+clean clone of 3d40750, before the bias loop and output window rows, took 49.0 minutes and 273
+CPU-minutes. The machine of those runs has faster cores than the earlier one: on it each
 whole-branch run took 13.4 to 15.6 minutes from its deck to its log (16.5 to 17.9 for the gain runs,
 with the model's block runs), eight at a time on the 8 cores, so at most that many CPU-minutes. On the
 earlier machine, on 8 cores, a clean clone of 6dbdea2 took 76.6 minutes of wall time and 425
@@ -210,8 +212,9 @@ It prints the rows as `signoff sim` judges them and the table that it writes, an
 status of `signoff sim`. A non-zero exit means that a row missed at typical or that a run failed; a
 missed row may still be one of the open items in `signoff/pending`, which `signoff run` reports as
 OPEN. At present the baseband spur row misses at typical, so the command exits 1: on a fresh clone of
-3d40750 with an empty HOME it did so after 16.8 minutes of wall time and 44.8 CPU-minutes on 8 cores,
-set-up and build included. `make branch` runs the same benches, and make then exits 2.
+c3daf64 with an empty HOME it did so after 13.8 minutes of wall time and 36.8 CPU-minutes on 8 cores,
+set-up and build included, with the end of a start-up run sharing the cores for its first few
+minutes. `make branch` runs the same benches, and make then exits 2.
 
 and one command does the same set-up and runs the tests, first the unit tests of the measurement code,
 then `signoff run` on every configuration in `signoff/`:
@@ -371,7 +374,11 @@ the largest drift across the window of a TIA output common mode, an LNTA output 
 | lo_phases, bias_rails, gm_cell | block benches, held to no row | LO edges and gaps, rail ripple and shift, cell switching times and charge |
 
 gm_cell probes nodes inside the schematic's cells, which the flat extracted array does not have, so in
-`signoff/grovemix.toml` it runs only with `--schematic`.
+`signoff/grovemix.toml` it runs only with `--schematic`. bias_loop takes every operating point by
+ngspice's transient from power-up (`optran`), because at slow_cold gmin and source stepping both fail
+on that deck and their attempts cost most of the run, and `signoff` notes this on every run. In the
+slow_cold deck run by hand, the transient gave the same operating point as the usual sequence (VCN,
+VCP, VMID and VCM equal to seven digits).
 | array | .ac at 700 MHz at the eight frozen codes of both LNTAs, each output through C_AC into the mixer with its LO0 switches held on | sbr_db from the DFT fundamentals of the I and Q gains (array_iq_balance in `signoff/gm_array.toml`), gain and phase error |
 | lo_skew, tia_gain | block benches for the mismatch samples | I/Q phase and gain error of the LO and the TIAs, and the sideband rejection each allows |
 

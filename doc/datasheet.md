@@ -78,8 +78,8 @@ whole-branch figures run on Magic's extraction of the drawn array, with each dev
 and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The mismatch
 column holds the worst of eight fixed-seed samples at typical. Every figure below comes from `.ci/run`
 on a clean clone of commit c3daf64, unless the run column says otherwise, except the output window's
-sample figure, which that run could not measure in one sample and which comes from the later CI run
-that the README names.
+sample figure, which that run could not measure in one sample and which comes from the CI run of
+e74145e.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Made on | Run |
 |---|---|---|---|---|---|---|---|

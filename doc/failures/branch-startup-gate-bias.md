@@ -27,10 +27,11 @@ an output takes GN within about 0.2 mV of its bias.
 ## Fix
 
 The sequencer's reset holds every cell off while the bias comes up, and the gate-bias resistors are
-5 kΩ, the least that keeps their noise negligible (at typical the model's gate-bias share of the noise factor
-is 0.04 against the source's 1.37, and nf_db moves by +0.02 dB against 10 kΩ, model bench), so that GN settles
-with about 110 ns and GP with about 45 ns. The datasheet gives the time from the supply and IREF to
-the release of rst_n (500 ns after the supply starts to rise). In `make startup` (typical, extracted
-array) the LNTA outputs then rise by up to 68 mV above their final values at the release and are
-within 10 mV of them 773 ns after the supply starts to rise, with VMID and every TIA output common
-mode (doc/results/startup.md).
+5 kΩ, the least that the plan allows, whose noise is still negligible (at typical the model's
+gate-bias share of the noise factor is 0.04 against the source's 1.37, and nf_db moves by +0.02 dB
+against 10 kΩ, model bench at typical on the extracted array, runs on two working copies that are not
+kept). That gives GN a time constant of about 110 ns and GP one of about 45 ns.
+The datasheet gives the time from the supply and IREF to the release of rst_n, 500 ns after the
+supply starts to rise. In `make startup` (typical, extracted array) the LNTA outputs then rise by up
+to 68 mV above their final values at the release and are within 10 mV of them 773 ns after the supply
+starts to rise, with VMID and every TIA output common mode (doc/results/startup.md).
