@@ -9,7 +9,7 @@ LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit signoff branch blocks startup reltol window corner-samples window-samples crossed mismatch-blocks clean freeze-exit layout overlap layout-png tester sequencer-bench plots flow
+.PHONY: all test unit signoff branch blocks startup reltol window corner-samples window-samples lo-start-samples crossed mismatch-blocks clean freeze-exit layout overlap layout-png tester sequencer-bench plots flow
 
 all: build/sequencer.vvp build/sequencer_cells.spice layout
 
@@ -108,10 +108,16 @@ window-samples: all
 	-$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml array_dc --corner slow_cold,fast_hot --samples 8 --out build/signoff/window_samples
 	$(PYTHON) -m grovemix.record window_samples doc/results/window_samples.md
 
+# LO start-up from a supply ramp in the mismatch samples at the extreme corners, recorded in doc/results
+lo-start-samples: all
+	@mkdir -p doc/results
+	-$(SIGNOFF) sim -j $(CORES) signoff/grovemix.toml lo_start --corner slow_cold,fast_hot --samples 8 --out build/signoff/lo_start_samples
+	$(PYTHON) -m grovemix.record lo_start_samples doc/results/lo_start_samples.md
+
 # shortest bench of each block at the crossed corners, recorded in doc/results
 crossed: all
 	@mkdir -p doc/results
-	-$(SIGNOFF) sim -j $(CORES) benches/crossed.toml tia_start tia_loop lo_phases bias_rails array_dc gm_cell bias_loop --samples 0
+	-$(SIGNOFF) sim -j $(CORES) benches/crossed.toml tia_start tia_loop lo_phases lo_start bias_rails array_dc gm_cell bias_loop --samples 0
 	$(PYTHON) -m grovemix.record crossed doc/results/crossed.md
 
 # I/Q balance of array, LO and TIAs in 8 mismatch samples at typical and slow_cold, recorded in doc/results

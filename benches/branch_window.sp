@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 
 * start state: TIA outputs at VCM, divider in one of its two states
 * The divider takes .ic, held through the operating point, because a fallback to gmin stepping
-* ignores .nodeset and leaves both latches on their metastable point.
+* ignores .nodeset and leaves both latches on their symmetric point.
 .ic v(xdut.xlo.master_q)={vdd} v(xdut.xlo.master_qb)=0 v(xdut.xlo.slave_q)={vdd} v(xdut.xlo.slave_qb)=0
 .nodeset v(bb_ii_p)=0.25 v(bb_ii_n)=0.25 v(bb_iq_p)=0.25 v(bb_iq_n)=0.25
 .nodeset v(bb_qi_p)=0.25 v(bb_qi_n)=0.25 v(bb_qq_p)=0.25 v(bb_qq_n)=0.25

@@ -56,8 +56,8 @@ XMIXR ron_in vcm gate_on 0 0 0 ron_out vcm vcm vcm 0 mixer
 
 * start the divider in a valid state, clock low and slave following master
 * A .nodeset is not enough here, because at slow_cold the operating point falls back on gmin
-* stepping and lands both latches on their symmetric metastable point, where a mismatch-free
-* divider never toggles. .ic holds the state through the operating point and then releases it.
+* stepping and lands both latches on their symmetric point, which the divider takes a few LO
+* periods to leave. .ic holds the state through the operating point and then releases it.
 .ic v(xlo.master_q)={vdd} v(xlo.master_qb)=0 v(xlo.slave_q)={vdd} v(xlo.slave_qb)=0
 
 .control

@@ -50,7 +50,7 @@ XMIXR vcm vcm vdd 0 0 0 sense vcm vcm vcm 0 mixer
 XRH13 sense vcm 0 rsil w=1u l=40u
 
 * start the divider in a valid state
-* The op can land both latches on their metastable point, so .ic holds a state through it.
+* The op can land both latches on their symmetric point, so .ic holds a state through it.
 .ic v(xlo.master_q)={vdd} v(xlo.master_qb)=0 v(xlo.slave_q)={vdd} v(xlo.slave_qb)=0
 
 .control

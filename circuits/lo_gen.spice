@@ -3,29 +3,34 @@
 .subckt lo_gen CKP CKN LO0 LO90 LO180 LO270 VDD VSS
 
 * buffer the clock inputs
-XCKP1 CKP ckp_1 VDD VSS lo_gen_inv wn=2u wp=4u $ small, loads the 50 ohm clock line lightly
-XCKP2 ckp_1 ck VDD VSS lo_gen_inv wn=6u wp=12u $ drives 22 um of latch clock gates
-XCKN1 CKN ckn_1 VDD VSS lo_gen_inv wn=2u wp=4u $ copy of XCKP1
+XCKP1 CKP ckp_1 VDD VSS lo_gen_inv wn=3u wp=6u $ small for the 50 ohm clock line, also clocks the keepers
+XCKP2 ckp_1 ck VDD VSS lo_gen_inv wn=6u wp=12u $ drives 16 um of data inverter clock gates
+XCKN1 CKN ckn_1 VDD VSS lo_gen_inv wn=3u wp=6u $ copy of XCKP1
 XCKN2 ckn_1 ckb VDD VSS lo_gen_inv wn=6u wp=12u $ copy of XCKP2
 
 * master latch, transparent while ck is high
+* The keepers must pull two equal outputs from either rail to the trip point early in the hold phase
+* and split them there. With weaker keepers a state in which both latches hold equal outputs goes
+* round the ring unchanged, and the divider never starts after power-up. Keepers this strong would
+* fight the data inverters at every edge and add quadrature error, so they take their clock one stage
+* early (ckp_1 is an early ckb, ckn_1 an early ck) and are off before the data inverters drive.
 XMD1 slave_q master_q ck ckb VDD VSS lo_gen_cinv wn=2u wp=6u $ settles in a half clock period at slow_cold
 XMD2 slave_qb master_qb ck ckb VDD VSS lo_gen_cinv wn=2u wp=6u $ wide pMOS makes the rising output lead, see decode
-XMK1 master_q master_qb ckb ck VDD VSS lo_gen_cinv wn=1u wp=2u $ keeper, only holds the opaque state
-XMK2 master_qb master_q ckb ck VDD VSS lo_gen_cinv wn=1u wp=2u $ keeper
+XMK1 master_q master_qb ckp_1 ckn_1 VDD VSS lo_gen_cinv wn=3.03u wp=3.03u $ 1% over XMK2, so equal outputs split the same way without mismatch
+XMK2 master_qb master_q ckp_1 ckn_1 VDD VSS lo_gen_cinv wn=3u wp=3u $ keeper, splits equal outputs within 3 LO periods at slow_cold
 
 * slave latch, transparent while ck is low
 XSD1 master_qb slave_q ckb ck VDD VSS lo_gen_cinv wn=2u wp=6u $ copy of XMD1
 XSD2 master_q slave_qb ckb ck VDD VSS lo_gen_cinv wn=2u wp=6u $ copy of XMD2
-XSK1 slave_q slave_qb ck ckb VDD VSS lo_gen_cinv wn=1u wp=2u $ keeper
-XSK2 slave_qb slave_q ck ckb VDD VSS lo_gen_cinv wn=1u wp=2u $ keeper
+XSK1 slave_q slave_qb ckn_1 ckp_1 VDD VSS lo_gen_cinv wn=3u wp=3u $ copy of XMK2
+XSK2 slave_qb slave_q ckn_1 ckp_1 VDD VSS lo_gen_cinv wn=3u wp=3u $ copy of XMK2
 
 * decode the 25% phases
 * The first input is the one whose fall starts the pulse. It sits on the pMOS next to the output,
 * so every phase rises through the same device and every latch node carries the same load.
 * The pull-down is made stronger than the stacked pull-up, so each phase falls before the next
-* one rises. wp sets that gap at the switch threshold: 9.5u gives about 11 ps at fast_hot and
-* 21 ps at slow_cold, and one micron less adds about 20 ps at slow_cold.
+* one rises. wp sets that gap at the switch threshold: 9.5u gives about 17 ps at fast_hot and
+* 15 ps at slow_cold, and one micron less adds about 22 ps at slow_cold.
 XN0 master_qb slave_q lo0_n VDD VSS lo_gen_nor2 wn=3u wp=9.5u $ wp sets the phase gap
 XN90 slave_qb master_qb lo90_n VDD VSS lo_gen_nor2 wn=3u wp=9.5u $ copy of XN0
 XN180 master_q slave_qb lo180_n VDD VSS lo_gen_nor2 wn=3u wp=9.5u $ copy of XN0

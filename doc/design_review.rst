@@ -441,3 +441,9 @@ the runs named, on the extracted array with the other blocks' schematics.
      - The README's main command on a fresh clone of 3d40750 with an empty HOME: it printed the
        rows and the table of ``signoff sim`` and exited 1, because the baseband spur row misses at
        typical.
+   * - E10
+     - high
+     - Started from a supply ramp with the clock running, the LO divider stayed dead with equal latch
+       outputs.
+     - Stronger keepers, clocked one stage early, one of them 1% wider.
+     - ``lo_start`` rows; ``make lo-start-samples``; ``make crossed``.

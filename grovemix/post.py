@@ -4,12 +4,14 @@ import os
 import sys
 from pathlib import Path
 
-from . import waves
+from . import lo_start, waves
 from .branch import LATE_START, Run, startup_figures
 from .measure import MeasureError
 
 
 def figures(bench, folder):
+    if bench == "lo_start":
+        return lo_start.figures(folder)
     table = waves.read(Path(folder) / "waves.txt")
     if bench == "startup":
         return startup_figures(table)

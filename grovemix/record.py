@@ -174,6 +174,7 @@ CROSSED_FIGURES = {
     "tia_loop": [("pm_deg", "TIA phase margin (deg)", "≥ 55"), ("cm_pm_deg", "TIA CM phase margin (deg)", "≥ 45"),
                  ("lg_10mhz_db", "TIA loop gain at 10 MHz (dB)", "≥ 20"), ("r_on_ohm", "mixer R_on (Ω)", "≤ 50")],
     "lo_phases": [("edge_ps", "LO edge (ps)", "≤ 60"), ("gap_ps", "LO gap (ps)", "0 to 50"), ("skew_ps", "LO rise skew (ps)", "≤ 2")],
+    "lo_start": [("dead_runs", "LO starts without the four phases, of 3", "0")],
     "bias_rails": [("vcn_ripple_mv", "VCN ripple (mV)", "≤ 10"), ("vcp_ripple_mv", "VCP ripple (mV)", "≤ 10"),
                    ("vmid_ripple_mv", "VMID ripple (mV)", "≤ 10"), ("vbn_shift_mv", "VBN shift, idle to running (mV)", ""),
                    ("vbp_shift_mv", "VBP shift, idle to running (mV)", "")],
@@ -186,6 +187,32 @@ CROSSED_FIGURES = {
                   ("vcp_pm_deg", "VCP loop phase margin (deg)", "≥ 45"), ("vcp_ugf_mhz", "VCP loop crossover (MHz)", ""),
                   ("vmid_pm_deg", "VMID loop phase margin (deg)", "≥ 45"), ("vmid_dc_loop_db", "VMID DC loop gain (dB)", "")],
 }
+
+
+def lo_start_samples(target):
+    lines = ["# LO start-up in the mismatch samples", "",
+             f"The lo_start bench was run in the {SAMPLES} fixed-seed mismatch samples at slow_cold and at fast_hot, the",
+             "corners where CI draws no samples. Each run starts the LO generator, with both mixers as its load,",
+             "three times from a supply ramp with the clock running and no initial condition: a 1 ns and a 300 ns",
+             "ramp with the clock's levels following the supply, and a 10 ns ramp with the clock at full level.",
+             "A start is dead when the last 10 ns do not show every phase rising once per 700 MHz period in the",
+             "order LO0, LO90, LO180, LO270. The run is `make lo-start-samples`, on the schematic netlists.", "",
+             "| Sample | slow_cold dead starts | fast_hot dead starts |", "|---|---|---|"]
+    misses = []
+    for seed in range(1, SAMPLES + 1):
+        row = [str(seed)]
+        for corner in ("slow_cold", "fast_hot"):
+            found = figures(RUNS / f"lo_start_samples/spec/lo_start/{corner}_sample_{seed}/post.log")
+            if "dead_runs" not in found:
+                raise SystemExit(f"the lo_start run of sample {seed} at {corner} printed no dead_runs")
+            dead = int(found["dead_runs"])
+            row.append(str(dead))
+            if dead:
+                misses.append(f"sample {seed} at {corner} ({dead} of 3)")
+        lines.append("| " + " | ".join(row) + " |")
+    verdict = (f"The LO stays dead in {', '.join(misses)}." if misses else
+               "The LO runs at the end of every start in every sample.")
+    return lines + ["", verdict]
 
 
 def printed(log, name):
@@ -215,6 +242,10 @@ def crossed(target):
             if not path.is_file():
                 raise SystemExit(f"{path} is missing: the run did not finish")
             logs[corner] = path.read_text(errors="replace")
+            # A post script prints its figures in its own log.
+            post = path.with_name("post.log")
+            if post.is_file():
+                logs[corner] += post.read_text(errors="replace")
         for name, label, aim in wanted:
             values = [printed(logs[corner], name) for corner in CROSSINGS]
             missing += [f"{bench}.{name} at {corner}" for corner, value in zip(CROSSINGS, values) if value is None]
@@ -294,7 +325,7 @@ def tester(target):
     return lines
 
 
-RECORDS = {"window_samples": window_samples, "tester": tester, "overlap": overlap, "startup": startup, "reltol": reltol, "window": window, "samples": samples, "crossed": crossed}
+RECORDS = {"window_samples": window_samples, "lo_start_samples": lo_start_samples, "tester": tester, "overlap": overlap, "startup": startup, "reltol": reltol, "window": window, "samples": samples, "crossed": crossed}
 
 
 def main(argv):

@@ -236,6 +236,7 @@ While you design, run one bench at one corner, for example
 | `make crossed` | each block's shortest bench at four crossed corners, recorded in doc/results/crossed.md |
 | `make mismatch-blocks` | array, LO and TIA balance in 8 mismatch samples at typical and slow_cold, recorded in doc/results/mismatch.md |
 | `make corner-samples` | concurrent bench in the 8 mismatch samples at slow_cold and fast_hot, recorded in doc/results/corner_samples.md |
+| `make lo-start-samples` | lo_start's three starts in the 8 mismatch samples at slow_cold and fast_hot, recorded in doc/results/lo_start_samples.md |
 | `make window-samples` | array_dc's LNTA output levels at every frozen code in the 8 mismatch samples at slow_cold and fast_hot, recorded in doc/results/window_samples.md |
 | `make window` | concurrent figures in a window that starts 50 ns later, recorded in doc/results/window.md |
 | `make startup` | whole branch from a supply ramp, recorded in doc/results/startup.md |
@@ -370,6 +371,7 @@ the largest drift across the window of a TIA output common mode, an LNTA output 
 | sequencer (command) | Icarus testbench of the sequencer against a reference model of the code table, and a reset test that starts from registers at X | bench_failures, reset_unknowns |
 | model (command) | .op, .ac and .noise of the array at its frozen codes, the LO generator's phases and one TIA, put together by the model | nf_db, the model's conversion gain and every noise share |
 | bias_loop | the bias block with the LNTA pair, C_AC, the mixers (LO0 held on) and the four TIAs, each of its three loops broken at its sense gate by double injection, in reset and at codes 0 and 1 | vcn_pm_deg, vcp_pm_deg, vmid_pm_deg, each loop's crossover and DC loop gain |
+| lo_start | the LO generator with both mixers and the bias block on one supply, started three times from a ramp with the clock running and no initial condition (1 ns and 300 ns with the clock's levels following the supply, 10 ns with the clock at full level) | dead_runs, the starts whose last 10 ns do not show every phase rising once per 700 MHz period in the order LO0, LO90, LO180, LO270 (`grovemix/lo_start.py`) |
 | array_dc | operating point of the bias and the array with the branch's coupling, gate bias and R_DC, at the peak code and then at each of the eight frozen codes | window_margin_v, every LNTA output's level at every code, G_m,pk, RF load, n/p imbalance |
 | lo_phases, bias_rails, gm_cell | block benches, held to no row | LO edges and gaps, rail ripple and shift, cell switching times and charge |
 

@@ -14,9 +14,10 @@ run that printed no such figure.
 | TIA CM phase margin (deg) | ≥ 45 | 75.61 | 62.66 | 60.24 | 70.08 |
 | TIA loop gain at 10 MHz (dB) | ≥ 20 | 20.34 | 23.02 | 26.1 | 24.36 |
 | mixer R_on (Ω) | ≤ 50 | 41.74 | 35.47 | 29.26 | 35.76 |
-| LO edge (ps) | ≤ 60 | 59.02 | 43.47 | 39.63 | 54.54 |
-| LO gap (ps) | 0 to 50 | 15.26 | 25.86 | 24.91 | 19.27 |
-| LO rise skew (ps) | ≤ 2 | 0.001964 | 0.003571 | 0.002321 | 0.001393 |
+| LO edge (ps) | ≤ 60 | 59.29 | 43.37 | 39.62 | 54.49 |
+| LO gap (ps) | 0 to 50 | 9.648 | 27.48 | 26.27 | 15.68 |
+| LO rise skew (ps) | ≤ 2 | 0.2874 | 0.2174 | 0.2166 | 0.3031 |
+| LO starts without the four phases, of 3 | 0 | 0 | 0 | 0 | 0 |
 | VCN ripple (mV) | ≤ 10 | 10.65 | 12.91 | 12.92 | 12.68 |
 | VCP ripple (mV) | ≤ 10 | 6.427 | 7.808 | 7.827 | 7.415 |
 | VMID ripple (mV) | ≤ 10 | 2.401 | 0.9709 | 0.7175 | 0.7002 |
