@@ -4,7 +4,7 @@ Each block that sets the I/Q balance of the branch was simulated alone, on its o
 real source network and its next stage as the load, in 8 fixed-seed mismatch samples (seeds 1 to 8).
 The array bench runs on the drawn array's extracted netlist (fingers merged), the others on the
 schematic netlists with estimated wire loads. The
-circuits were those of commit c3daf64 (Show the bias loops stable, build the n/p replicas from separate cell fingers, and hold the array's output window at every code), with uncommitted changes. The circuits may have changed since, so rerun
+circuits were those of commit 465ff0c (Start the LO divider from any state: strong keepers clocked one stage early, and a start-up bench). The circuits may have changed since, so rerun
 `make mismatch-blocks` before you rely on a figure. It runs these commands:
 
 ```
