@@ -56,26 +56,26 @@ set wr_singlescale
 set wr_vecnames
 save LO0 LO90 LO180 LO270 vdd
 
-* start three times, keeping the last 10 ns of each run
+* start three times, keeping the 30 ns after each ramp
 * fast ramp with the clock following the supply
 alterparam ramp=1n
 alterparam follow=1
 reset
-tran 20p 31n 21n
+tran 20p 31n 1n
 wrdata lo_start_1.txt v(vdd) v(LO0) v(LO90) v(LO180) v(LO270)
 
 * slow ramp with the clock following the supply
 alterparam ramp=300n
 alterparam follow=1
 reset
-tran 20p 330n 320n
+tran 20p 330n 300n
 wrdata lo_start_2.txt v(vdd) v(LO0) v(LO90) v(LO180) v(LO270)
 
 * 10 ns ramp with the clock at full level from the start
 alterparam ramp=10n
 alterparam follow=0
 reset
-tran 20p 40n 30n
+tran 20p 40n 10n
 wrdata lo_start_3.txt v(vdd) v(LO0) v(LO90) v(LO180) v(LO270)
 .endc
 

@@ -174,7 +174,7 @@ CROSSED_FIGURES = {
     "tia_loop": [("pm_deg", "TIA phase margin (deg)", "≥ 55"), ("cm_pm_deg", "TIA CM phase margin (deg)", "≥ 45"),
                  ("lg_10mhz_db", "TIA loop gain at 10 MHz (dB)", "≥ 20"), ("r_on_ohm", "mixer R_on (Ω)", "≤ 50")],
     "lo_phases": [("edge_ps", "LO edge (ps)", "≤ 60"), ("gap_ps", "LO gap (ps)", "0 to 50"), ("skew_ps", "LO rise skew (ps)", "≤ 2")],
-    "lo_start": [("dead_runs", "LO starts without the four phases, of 3", "0")],
+    "lo_start": [("dead_runs", "LO starts without the four phases, of 3", "0"), ("start_ns", "LO latest start after the ramp (ns)", "")],
     "bias_rails": [("vcn_ripple_mv", "VCN ripple (mV)", "≤ 10"), ("vcp_ripple_mv", "VCP ripple (mV)", "≤ 10"),
                    ("vmid_ripple_mv", "VMID ripple (mV)", "≤ 10"), ("vbn_shift_mv", "VBN shift, idle to running (mV)", ""),
                    ("vbp_shift_mv", "VBP shift, idle to running (mV)", "")],
@@ -196,17 +196,20 @@ def lo_start_samples(target):
              "three times from a supply ramp with the clock running and no initial condition: a 1 ns and a 300 ns",
              "ramp with the clock's levels following the supply, and a 10 ns ramp with the clock at full level.",
              "A start is dead when the last 10 ns do not show every phase rising once per 700 MHz period in the",
-             "order LO0, LO90, LO180, LO270. The run is `make lo-start-samples`, on the schematic netlists.", "",
-             "| Sample | slow_cold dead starts | fast_hot dead starts |", "|---|---|---|"]
+             "order LO0, LO90, LO180, LO270. The latest start is the longest time, over the three starts, from",
+             "the end of the ramp to the edge from which the phases come in order. The run is",
+             "`make lo-start-samples`, on the schematic netlists.", "",
+             "| Sample | slow_cold dead starts | slow_cold latest start (ns) | fast_hot dead starts | fast_hot latest start (ns) |",
+             "|---|---|---|---|---|"]
     misses = []
     for seed in range(1, SAMPLES + 1):
         row = [str(seed)]
         for corner in ("slow_cold", "fast_hot"):
             found = figures(RUNS / f"lo_start_samples/spec/lo_start/{corner}_sample_{seed}/post.log")
-            if "dead_runs" not in found:
-                raise SystemExit(f"the lo_start run of sample {seed} at {corner} printed no dead_runs")
+            if "dead_runs" not in found or "start_ns" not in found:
+                raise SystemExit(f"the lo_start run of sample {seed} at {corner} printed no dead_runs or start_ns")
             dead = int(found["dead_runs"])
-            row.append(str(dead))
+            row += [str(dead), f"{found['start_ns']:.2f}"]
             if dead:
                 misses.append(f"sample {seed} at {corner} ({dead} of 3)")
         lines.append("| " + " | ".join(row) + " |")

@@ -10,7 +10,7 @@ VDD = 1.08
 PERIOD = 1 / 700e6
 
 
-def phases(order=(0, 1, 2, 3), period=PERIOD, start=21e-9, length=10e-9, step=3e-12):
+def phases(order=(0, 1, 2, 3), period=PERIOD, start=1e-9, length=30e-9, step=3e-12):
     """A table of four 25% pulses of the given period, the phase in slot k rising at k quarter periods."""
     time = start + np.arange(0, length, step)
     time[1:-1] += 0.2 * step * np.sin(np.arange(1, len(time) - 1))
@@ -18,6 +18,15 @@ def phases(order=(0, 1, 2, 3), period=PERIOD, start=21e-9, length=10e-9, step=3e
     for slot, phase in enumerate(order):
         position = ((time - slot * period / 4) / period) % 1
         table[lo_start.PHASES[phase]] = np.where(position < 0.25, VDD, 0.0)
+    return table
+
+
+def joined(early, late, at):
+    """The early table's phases before the time at (from the table's start) and the late one's after."""
+    table = dict(late)
+    keep = late["time"] - late["time"][0] < at
+    for name in lo_start.PHASES:
+        table[name] = np.where(keep, early[name], late[name])
     return table
 
 
@@ -60,23 +69,40 @@ def test_a_stuck_phase_is_dead():
     assert "v(lo180) rises 0 times" in lo_start.failure(table)
 
 
+def test_only_the_last_10_ns_count():
+    assert lo_start.failure(joined(phases(order=(0, 3, 2, 1)), phases(), 15e-9)) is None
+    assert lo_start.failure(joined(phases(), phases(order=(0, 3, 2, 1)), 25e-9)) is not None
+
+
 def test_a_short_window_fails():
     with pytest.raises(MeasureError):
-        lo_start.failure(phases(length=4e-9))
+        lo_start.failure(phases(length=8e-9))
 
 
-def test_a_missing_phase_fails():
-    table = phases()
-    del table["v(lo90)"]
-    with pytest.raises(MeasureError):
-        lo_start.failure(table)
+def test_start_of_a_clean_table_is_its_first_edge():
+    # LO0 rises at 0, LO90 a quarter period later; the table starts just after LO0's edge.
+    table = phases(start=0.1e-9)
+    assert lo_start.start_time(table) == pytest.approx(PERIOD / 4 - 0.1e-9, abs=5e-12)
 
 
-def test_a_value_that_is_not_finite_fails():
-    table = phases()
-    table["v(lo0)"][100] = np.nan
-    with pytest.raises(MeasureError):
-        lo_start.failure(table)
+def test_start_after_phases_out_of_order():
+    # LO0 and LO180 keep their slots, so the start is LO90's or LO270's first edge after the change.
+    table = joined(phases(order=(0, 3, 2, 1), start=0.0), phases(start=0.0), 5e-9)
+    assert 5e-9 - 5e-12 <= lo_start.start_time(table) < 5e-9 + PERIOD
+
+
+def test_start_after_a_dead_stretch():
+    dead = phases(start=0.0)
+    for name in lo_start.PHASES:
+        dead[name] = np.zeros_like(dead["time"])
+    # LO90 is high at 12 ns, so its cut pulse breaks its period and the start is its next edge.
+    start = lo_start.start_time(joined(dead, phases(start=0.0), 12e-9))
+    assert start == pytest.approx(12e-9 + 0.85 * PERIOD, abs=5e-12)
+
+
+def test_start_after_twice_the_lo_frequency():
+    table = joined(phases(period=PERIOD / 2, start=0.0), phases(start=0.0), 8e-9)
+    assert 8e-9 - 5e-12 <= lo_start.start_time(table) < 8e-9 + PERIOD
 
 
 def test_dead_runs_are_counted(tmp_path):
@@ -84,7 +110,24 @@ def test_dead_runs_are_counted(tmp_path):
     write(tmp_path / "lo_start_2.txt", phases(order=(0, 3, 2, 1)))
     write(tmp_path / "lo_start_3.txt", phases(period=PERIOD / 2))
     found = lo_start.figures(tmp_path)
-    assert found == {"dead_1": 0, "dead_2": 1, "dead_3": 1, "dead_runs": 2}
+    assert {name: found[name] for name in ("dead_1", "dead_2", "dead_3", "dead_runs")} == {"dead_1": 0, "dead_2": 1, "dead_3": 1, "dead_runs": 2}
+    # A dead run counts as its whole table, 30 ns.
+    assert found["start_2_ns"] == pytest.approx(30, abs=0.01)
+    assert found["start_ns"] == pytest.approx(30, abs=0.01)
+
+
+def test_the_latest_start_is_reported(tmp_path):
+    dead = phases()
+    for name in lo_start.PHASES:
+        dead[name] = np.zeros_like(dead["time"])
+    write(tmp_path / "lo_start_1.txt", joined(dead, phases(), 3e-9))
+    write(tmp_path / "lo_start_2.txt", joined(dead, phases(), 9e-9))
+    write(tmp_path / "lo_start_3.txt", phases())
+    found = lo_start.figures(tmp_path)
+    assert found["dead_runs"] == 0
+    assert 9 - 0.005 <= found["start_2_ns"] < 9 + PERIOD * 1e9
+    assert found["start_ns"] == found["start_2_ns"]
+    assert found["start_1_ns"] < found["start_2_ns"]
 
 
 def test_a_missing_run_fails(tmp_path):

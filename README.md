@@ -125,6 +125,15 @@ still holds at every frozen code at every corner and in every sample that was ru
 being 0.151 V at slow_cold without mismatch and 0.044 V in the worst of the eight slow_cold samples
 (doc/results/window_samples.md).
 
+The LO generator starts on its own. The lo_start bench starts it, with both mixers and the bias
+block on the same supply, three times from a supply ramp with the clock running and no initial
+condition, and in every start the four phases come in order at 700 MHz within 6 ns of the ramp's end: at
+the three corners and in the eight typical samples in CI, in the eight samples at slow_cold and at
+fast_hot (doc/results/lo_start_samples.md) and at the four crossed corners (doc/results/crossed.md),
+all on the schematic. Each latch's keepers split two equal outputs within a few LO periods, and they
+take their clock one buffer stage early, so that they are off before the data inverters drive
+(doc/failures/lo_gen-dead-start.md).
+
 `make startup` starts the whole branch from a 10 ns supply and reference ramp with rst_n held low for
 500 ns, on the extracted array (doc/results/startup.md). At the release the LNTA outputs rise by up to
 68 mV and VMID by 37 mV above their final values, and the LNTA outputs, VMID and every TIA output
@@ -371,7 +380,7 @@ the largest drift across the window of a TIA output common mode, an LNTA output 
 | sequencer (command) | Icarus testbench of the sequencer against a reference model of the code table, and a reset test that starts from registers at X | bench_failures, reset_unknowns |
 | model (command) | .op, .ac and .noise of the array at its frozen codes, the LO generator's phases and one TIA, put together by the model | nf_db, the model's conversion gain and every noise share |
 | bias_loop | the bias block with the LNTA pair, C_AC, the mixers (LO0 held on) and the four TIAs, each of its three loops broken at its sense gate by double injection, in reset and at codes 0 and 1 | vcn_pm_deg, vcp_pm_deg, vmid_pm_deg, each loop's crossover and DC loop gain |
-| lo_start | the LO generator with both mixers and the bias block on one supply, started three times from a ramp with the clock running and no initial condition (1 ns and 300 ns with the clock's levels following the supply, 10 ns with the clock at full level) | dead_runs, the starts whose last 10 ns do not show every phase rising once per 700 MHz period in the order LO0, LO90, LO180, LO270 (`grovemix/lo_start.py`) |
+| lo_start | the LO generator with both mixers and the bias block on one supply, started three times from a ramp with the clock running and no initial condition (1 ns and 300 ns with the clock's levels following the supply, 10 ns with the clock at full level) | dead_runs, the starts whose last 10 ns do not show every phase rising once per 700 MHz period in the order LO0, LO90, LO180, LO270, and start_ns, the latest time after a ramp's end from which the phases come in order, a dead start counting as all 30 ns (`grovemix/lo_start.py`) |
 | array_dc | operating point of the bias and the array with the branch's coupling, gate bias and R_DC, at the peak code and then at each of the eight frozen codes | window_margin_v, every LNTA output's level at every code, G_m,pk, RF load, n/p imbalance |
 | lo_phases, bias_rails, gm_cell | block benches, held to no row | LO edges and gaps, rail ripple and shift, cell switching times and charge |
 

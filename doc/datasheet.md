@@ -153,7 +153,7 @@ to rise (100 ns averages, so up to 100 ns late). The TIA outputs' common mode is
 102 ns, and every bias node within 1 mV after 998 ns.
 
 The LO generator needs no reset. With the 1.4 GHz clock running while VDD rises in 1 to 300 ns, its
-four phases come in order at 700 MHz by 20 ns after the end of the ramp at every corner, crossing and
+four phases come in order at 700 MHz within 6 ns of the end of the ramp at every corner, crossing and
 mismatch sample that was run (lo_start bench in CI, `make lo-start-samples` and `make crossed`,
 schematic).
 

@@ -18,6 +18,7 @@ run that printed no such figure.
 | LO gap (ps) | 0 to 50 | 9.648 | 27.48 | 26.27 | 15.68 |
 | LO rise skew (ps) | ≤ 2 | 0.2874 | 0.2174 | 0.2166 | 0.3031 |
 | LO starts without the four phases, of 3 | 0 | 0 | 0 | 0 | 0 |
+| LO latest start after the ramp (ns) |  | 3.6 | 1.984 | 1.208 | 5.723 |
 | VCN ripple (mV) | ≤ 10 | 10.65 | 12.91 | 12.92 | 12.68 |
 | VCP ripple (mV) | ≤ 10 | 6.427 | 7.808 | 7.827 | 7.415 |
 | VMID ripple (mV) | ≤ 10 | 2.401 | 0.9709 | 0.7175 | 0.7002 |
