@@ -281,9 +281,10 @@ this table is from the schematic netlists.
      - At slow_cold two of the eight mismatch samples (28.9 and 29.2 dB) missed the 30 dB that the
        specification sets in every sample at every corner, and CI samples at typical only.
      - ``make corner-samples`` runs the concurrent bench in the eight samples at slow_cold and at
-       fast_hot. Every sample now meets 30 dB: on the schematic array the worst was 34.9 dB at
+       fast_hot. Every sample met 30 dB then: on the schematic array the worst was 34.9 dB at
        slow_cold and 36.6 dB at fast_hot, after the rails, the cell and the VCM generator above; on
-       the extracted array it is 30.49 dB at slow_cold and 33.52 dB at fast_hot. The drawn
+       the extracted array it was 30.49 dB at slow_cold and 33.52 dB at fast_hot on c964541, and is
+       28.72 dB (sample 1, open) and 33.18 dB on 465ff0c. The drawn
        array's enable coupling (D3) costs about 7 dB at slow_cold with nominal devices.
      - doc/results/corner_samples.md; ``signoff/pending``.
    * - N1

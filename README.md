@@ -144,12 +144,11 @@ average was widened from 20 ns, which had counted the converted tones on the LNT
 unsettled and put the outputs at 1120 ns.
 
 Recorded runs apart from CI are in doc/results. gate_overlap.md (`make overlap`) and corner_samples.md
-(`make corner-samples` on a clean clone of c964541; the array drawn at 9482b22 has the same shapes
-on every layer, by an XOR of the two GDS) are on the extracted array: every one of the eight
-samples at slow_cold and at fast_hot meets 30 dB, the worst being 30.49 dB (slow_cold, sample 3) and
-33.52 dB (fast_hot, sample 1), with spur_db down to 9.10 dB; that run took 94.5 minutes of wall time
-and 407 CPU-minutes on 8 cores, shared for 28 minutes with the README's main command and for 20
-minutes with two other whole-branch runs. tester.md (`make tester`) puts the tester procedure's
+(`make corner-samples` on the circuits of 465ff0c) are on the extracted array. In corner_samples.md
+sample 1 at slow_cold gives a sideband rejection of 28.72 dB, under the 30 dB that every sample must
+meet, which is an open item in `signoff/pending`; the other seven slow_cold samples give 30.38 dB or
+more and the eight fast_hot samples 33.18 dB or more, with spur_db down to 8.87 dB. That run shared
+the cores with other runs of this project. tester.md (`make tester`) puts the tester procedure's
 predictions from the extracted array's frozen codes beside the array bench and the folding bench at the
 three corners. mismatch.md (`make mismatch-blocks`, extracted array and schematic LO generator and
 TIAs) gives each block's errors in eight samples and the model's sideband rejection from them beside

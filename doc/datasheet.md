@@ -111,7 +111,8 @@ TIAs 2.1 to 2.3 and R_DC, C_AC and the switches 0.2. The TIA share grows to 3.4 
 low rsil corner takes 32% off the feedback resistance and so 3.3 dB off the gain.
 
 The mismatch samples at slow_cold and fast_hot, on the extracted array, are recorded by
-`make corner-samples`. All sixteen meet 30 dB, the worst being 30.49 dB at slow_cold. With the gate
+`make corner-samples`. Sample 1 at slow_cold gives 28.72 dB, under the 30 dB limit, which is an open
+item, and the other fifteen give 30.38 dB or more. With the gate
 overlap that the extracted devices lose put back (`make overlap`), the sideband rejection at slow_cold
 is 29.0 dB, which is an open item.
 

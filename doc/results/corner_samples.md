@@ -6,15 +6,15 @@ extracted netlist with the other blocks' schematics.
 
 | Sample | slow_cold sbr_db | slow_cold spur_db | fast_hot sbr_db | fast_hot spur_db |
 |---|---|---|---|---|
-| 1 | 34.83 | 9.58 | 33.52 | 12.49 |
-| 2 | 34.02 | 11.88 | 41.23 | 14.99 |
-| 3 | 30.49 | 9.10 | 37.87 | 14.45 |
-| 4 | 33.44 | 9.76 | 40.07 | 13.98 |
-| 5 | 33.56 | 9.16 | 41.23 | 14.10 |
-| 6 | 34.48 | 9.43 | 37.85 | 12.07 |
-| 7 | 32.84 | 9.50 | 39.12 | 14.15 |
-| 8 | 33.64 | 10.72 | 38.07 | 14.53 |
+| 1 | 28.72 | 9.74 | 33.18 | 15.46 |
+| 2 | 34.70 | 9.03 | 37.62 | 15.34 |
+| 3 | 33.19 | 9.93 | 41.44 | 14.80 |
+| 4 | 33.67 | 9.20 | 36.30 | 15.40 |
+| 5 | 30.38 | 9.11 | 39.24 | 14.91 |
+| 6 | 33.24 | 9.28 | 38.29 | 15.22 |
+| 7 | 32.84 | 8.87 | 43.33 | 14.79 |
+| 8 | 34.00 | 9.72 | 36.12 | 12.40 |
 
-Every sample meets the specification's 30 dB.
+These samples miss the specification's 30 dB: sample 1 at slow_cold (28.72 dB). Each is listed in signoff/pending.
 
 This file is written by `python3 -m grovemix.record` from the run's own logs.
