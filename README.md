@@ -45,16 +45,13 @@ EN6 = Q_N_A and EN7 = Q_N_B, where group A is five cells and group B two cells o
 ## Results
 
 The figures below come from the run of `signoff run` on both configurations that `.ci/run` made on a
-clean clone of commit c3daf64 with an empty HOME. The whole-branch rows (gain, concurrent, folding)
+clean clone of commit 94902f1 with an empty HOME. The whole-branch rows (gain, concurrent, folding)
 run on the drawn array's extracted netlist, with Magic's capacitance and each device's fingers merged,
 and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The model's
 block runs use the same netlists. The TIA rows run on the TIA's schematic, the bias loop and output
 window rows on the bias block's schematic with the extracted array, array_iq_balance on Magic's
 extraction of the array alone, and the sequencer rows on its RTL (Icarus) and on its routed
-layout (flow). The mismatch column holds the worst of eight fixed-seed samples at the typical corner. In that run
-array_dc gave no value in one typical sample, whose operating point the bench then took by a transient
-that failed; the bench now takes ngspice's usual operating point, and the output window's sample
-figure comes from the CI run of e74145e, which gave every other figure of the table unchanged.
+layout (flow). The mismatch column holds the worst of eight fixed-seed samples at the typical corner.
 `signoff` labels every figure of `signoff/grovemix.toml` as schematic in its table, because that
 configuration is of kind models and draws only one of its cells; the run folders show that the array
 was the project's extracted netlist in every whole-branch and model run.
@@ -62,15 +59,15 @@ was the project's extracted netlist in every whole-branch and model run.
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
 | Conversion gain, 550 MHz carrier | ≥ 20 dB | 27.3 | 23.5 | 29.9 | | extracted array | gain |
-| Conversion gain, 850 MHz carrier | ≥ 20 dB | 27.6 | 23.7 | 30.2 | | extracted array | gain |
-| Gain flatness between the carriers | ≤ 2 dB | 0.24 | 0.23 | 0.26 | | extracted array | gain |
-| Sideband rejection, worse carrier | ≥ 30 dB | 39.4 | 34.5 | 41.6 | 32.1 | extracted array | concurrent |
-| Folding of a 650 MHz tone | ≥ 16 dB | 22.2 | 22.7 | 20.6 | | extracted array | folding |
-| Noise figure with the termination (model, estimate from .noise) | ≤ 8.5 dB | 9.07 | 9.58 | 9.16 | | extracted array (block runs) | model |
-| Power with both clocks running | ≤ 23 mW | 22.9 | | | | extracted array | gain |
-| Carrier over other in-band tones | ≥ 20 dB | 39.4 | 35.1 | 41.0 | 32.8 | extracted array | concurrent |
-| Model less transistors, conversion gain | ≤ 1 dB | 0.57 | 0.71 | 0.31 | | extracted array | gain |
-| Largest baseband spur below the carrier (project row) | ≥ 30 dB | 15.6 | 9.6 | 14.4 | 12.2 | extracted array | concurrent |
+| Conversion gain, 850 MHz carrier | ≥ 20 dB | 27.6 | 23.8 | 30.2 | | extracted array | gain |
+| Gain flatness between the carriers | ≤ 2 dB | 0.24 | 0.25 | 0.24 | | extracted array | gain |
+| Sideband rejection, worse carrier | ≥ 30 dB | 40.5 | 34.3 | 41.8 | 31.3 | extracted array | concurrent |
+| Folding of a 650 MHz tone | ≥ 16 dB | 22.3 | 22.4 | 20.7 | | extracted array | folding |
+| Noise figure with the termination (model, estimate from .noise) | ≤ 8.5 dB | 9.06 | 9.54 | 9.15 | | extracted array (block runs) | model |
+| Power with both clocks running | ≤ 23 mW | 22.95 | | | | extracted array | gain |
+| Carrier over other in-band tones | ≥ 20 dB | 41.8 | 34.2 | 41.8 | 32.5 | extracted array | concurrent |
+| Model less transistors, conversion gain | ≤ 1 dB | 0.57 | 0.76 | 0.32 | | extracted array | gain |
+| Largest baseband spur below the carrier (project row) | ≥ 30 dB | 16.5 | 8.6 | 15.2 | 12.6 | extracted array | concurrent |
 | I/Q balance of the array alone | ≥ 40 dB | 65.2 | 65.8 | 64.7 | | Magic's, alone | array |
 | TIA differential phase margin | ≥ 55° | 60.4 | 60.3 | 60.2 | | schematic | tia_loop |
 | TIA common-mode phase margin | ≥ 45° | 64.7 | 71.8 | 55.4 | | schematic | tia_loop |
@@ -79,6 +76,7 @@ was the project's extracted netlist in every whole-branch and model run.
 | VCP regulator phase margin (project row) | ≥ 45° | 71.0 | 82.8 | 71.7 | | bias schematic, extracted array | bias_loop |
 | VMID buffer phase margin (project row) | ≥ 45° | 114.9 | 119.9 | 104.1 | | bias schematic, extracted array | bias_loop |
 | LNTA outputs' distance to their window at every frozen code (project rows) | ≥ 0 V | 0.270 | 0.151 | 0.316 | 0.151 | bias schematic, extracted array | array_dc |
+| LO starts from a supply ramp without the four phases in order, of three (project rows) | 0 | 0 | 0 | 0 | 0 | schematic | lo_start |
 | Sequencer testbench failures, enable bits unknown after reset | 0, 0 | 0, 0 | | | | RTL | sequencer |
 | Sequencer codes out of order after freeze | 0 | 0 | | | | RTL | freeze_exit |
 | Routed sequencer: routing violations, worst slack at the slow and fast libraries | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.021, 0.126 | | | | routed | flow |
@@ -90,7 +88,8 @@ compensation and the sequencer's Q offset) are both caught, and the layout fault
 `signoff/gm_array.toml`.
 
 Every transistor row of the specification is met at the three corners and in the eight typical
-samples on the extracted array. The stretch rows gate nothing: the sideband rejection misses 39 dB at
+samples on the extracted array, and the sideband rejection misses in one of the slow_cold samples that
+CI does not run (below). The stretch rows gate nothing: the sideband rejection misses 39 dB at
 slow_cold and in seven of the eight typical samples. On the schematic array the previous CI run gave a
 sideband rejection of 44.3, 47.7 and 44.0 dB and a baseband spur of 20.4, 13.2 and 18.3 dB at the
 three corners. The drawn array costs most of that at slow_cold, because neighbouring enable lines
@@ -98,20 +97,19 @@ couple (about 79 fF a pair) and so delay an I line and a Q line differently. Wit
 that the extracted devices lose put back (`make overlap`), the sideband rejection at slow_cold is
 29.0 dB, under the limit, so that row is open in `signoff/pending`. Shielding every enable line and
 driving it from sg13g2_buf_16 gave 45.7 dB at slow_cold in one run, with a larger spur, and is not
-adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power of 22.9 mW is 21.9 mW of the branch
-(about 0.5 mW of it in the bias block's pMOS replica, which now runs at a cell's 0.5 mA) and 1.0 mW of the
+adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power of 22.95 mW is 21.98 mW of the branch
+(about 0.5 mW of it in the bias block's pMOS replica, which now runs at a cell's 0.5 mA) and 0.97 mW of the
 sequencer, taken from a short run of its netlist on the PDK's standard cells at the same corner and
 clock. The sequencer's figure is that of a plain synthesis of its RTL, not of the
 routed layout with its enable lanes, whose larger drivers are not counted yet.
 
 Each whole-branch run prints `settle_mv`, the largest drift across its window (6.9 mV at typical,
-4.6 mV at slow_cold and 11.7 mV at fast_hot in the concurrent runs of the CI run above, and up to
-11.7 mV in the typical samples, whose draws differ from those of earlier runs because the bias block
-gained devices). On the schematic array, `make window` moved sbr_db by −0.13 dB at typical (settle_mv 12.6) and by +1.08 dB at slow_cold
+4.5 mV at slow_cold and 11.6 mV at fast_hot in the concurrent runs of the CI run above, and up to
+11.7 mV in the typical samples). On the schematic array, `make window` moved sbr_db by −0.13 dB at typical (settle_mv 12.6) and by +1.08 dB at slow_cold
 (settle_mv 13.9) when the window started 50 ns later, which is just outside the 1 dB bound, so the
 bias settling is an open item; that target was not rerun on the extracted array. In the CI run the
 operating point of every whole-branch run converged by source stepping at typical and slow_cold and in
-two of the typical samples, and by gmin stepping elsewhere, with no transient fallback, because the
+six of the typical samples, and by gmin stepping elsewhere, with no transient fallback, because the
 whole-branch decks give every node 10 GΩ to ground.
 
 The bias block's three loops, the VCN and VCP regulators and the VMID buffer, are each broken at
@@ -156,7 +154,7 @@ the branch's samples: the array alone now spreads most at typical (σ of 2.0% an
 its worst sample, whose LNTA-I and LNTA-Q peak G_m differ by 6%), and the LO generator most
 at slow_cold. window_samples.md (`make window-samples`) and startup.md (`make startup`) are on the
 extracted array too. The others were made on the schematic array: crossed.md (`make crossed`, where
-every TIA row, every bias loop row, the output window and the mixer R_on hold at four crossed
+every TIA row, every bias loop row, the output window, the mixer R_on and the LO start hold at four crossed
 corners), window.md and reltol.md.
 
 ## Run times
@@ -172,11 +170,12 @@ the whole-branch benches allow 60 minutes a run. The gain bench also runs the mo
 simulations, about 1 to 2 CPU-minutes, and so does the model bench at each corner; the flow script
 takes 1 to 2.5 minutes.
 
-`.ci/run` on a clean clone of e74145e with an empty HOME took 36.2 minutes of wall time and 200
-CPU-minutes (11,984 s user and 41 s system) on 8 cores, with nothing else running, and gave every
-figure of the table above; each bias_loop run took about 2 minutes and each array_dc run under one. A
-clean clone of 3d40750, before the bias loop and output window rows, took 49.0 minutes and 273
-CPU-minutes. The machine of those runs has faster cores than the earlier one: on it each
+`.ci/run` on a clean clone of 94902f1 with an empty HOME took 40.5 minutes of wall time and 252
+CPU-minutes (15,032 s user and 73 s system) on 8 cores, with nothing else running, and gave every
+figure of the table above; each of its eleven lo_start runs took 1.5 to 2.1 minutes from its deck to its
+post script's log, on shared cores. A clean clone of
+e74145e, before the lo_start rows, took 36.2 minutes and 200 CPU-minutes, and one of 3d40750, before
+the bias loop and output window rows, 49.0 minutes and 273 CPU-minutes. The machine of those runs has faster cores than the earlier one: on it each
 whole-branch run took 13.4 to 15.6 minutes from its deck to its log (16.5 to 17.9 for the gain runs,
 with the model's block runs), eight at a time on the 8 cores, so at most that many CPU-minutes. On the
 earlier machine, on 8 cores, a clean clone of 6dbdea2 took 76.6 minutes of wall time and 425
@@ -220,9 +219,8 @@ It prints the rows as `signoff sim` judges them and the table that it writes, an
 status of `signoff sim`. A non-zero exit means that a row missed at typical or that a run failed; a
 missed row may still be one of the open items in `signoff/pending`, which `signoff run` reports as
 OPEN. At present the baseband spur row misses at typical, so the command exits 1: on a fresh clone of
-c3daf64 with an empty HOME it did so after 13.8 minutes of wall time and 36.8 CPU-minutes on 8 cores,
-set-up and build included, with the end of a start-up run sharing the cores for its first few
-minutes. `make branch` runs the same benches, and make then exits 2.
+94902f1 with an empty HOME it did so after 12.1 minutes of wall time and 31.5 CPU-minutes on 8 cores,
+set-up and build included, with nothing else running. `make branch` runs the same benches, and make then exits 2.
 
 and one command does the same set-up and runs the tests, first the unit tests of the measurement code,
 then `signoff run` on every configuration in `signoff/`:

@@ -77,22 +77,20 @@ block simulations at the same corner), the schematic, or the extracted layout of
 whole-branch figures run on Magic's extraction of the drawn array, with each device's fingers merged,
 and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The mismatch
 column holds the worst of eight fixed-seed samples at typical. Every figure below comes from `.ci/run`
-on a clean clone of commit c3daf64, unless the run column says otherwise, except the output window's
-sample figure, which that run could not measure in one sample and which comes from the CI run of
-e74145e.
+on a clean clone of commit 94902f1, unless the run column says otherwise.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Made on | Run |
 |---|---|---|---|---|---|---|---|
 | Conversion gain, 550 MHz carrier (dB) | ≥ 20 | 27.3 | 23.5 | 29.9 | | extracted array | gain bench |
-| Conversion gain, 850 MHz carrier (dB) | ≥ 20 | 27.6 | 23.7 | 30.2 | | extracted array | gain bench |
-| Gain flatness between the carriers (dB) | ≤ 2 | 0.24 | 0.23 | 0.26 | | extracted array | gain bench |
-| Sideband rejection, worse carrier (dB) | ≥ 30 | 39.4 | 34.5 | 41.6 | 32.1 | extracted array | concurrent bench |
-| Folding of a 650 MHz tone (dB) | ≥ 16 | 22.2 | 22.7 | 20.6 | | extracted array | folding bench |
-| Noise figure with the termination (dB) | ≤ 8.5 | 9.07 | 9.58 | 9.16 | | model | model bench |
-| Power, both clocks running (mW) | ≤ 23 | 22.9 | | | | extracted array | gain bench |
-| Carrier over other in-band tones (dB) | ≥ 20 | 39.4 | 35.1 | 41.0 | 32.8 | extracted array | concurrent bench |
-| Model less transistors, conversion gain (dB) | ≤ 1 | 0.57 | 0.71 | 0.31 | | model and extracted array | gain and model benches |
-| Largest baseband spur below the carrier (dB, project row) | ≥ 30 | 15.6 | 9.6 | 14.4 | 12.2 | extracted array | concurrent bench |
+| Conversion gain, 850 MHz carrier (dB) | ≥ 20 | 27.6 | 23.8 | 30.2 | | extracted array | gain bench |
+| Gain flatness between the carriers (dB) | ≤ 2 | 0.24 | 0.25 | 0.24 | | extracted array | gain bench |
+| Sideband rejection, worse carrier (dB) | ≥ 30 | 40.5 | 34.3 | 41.8 | 31.3 | extracted array | concurrent bench |
+| Folding of a 650 MHz tone (dB) | ≥ 16 | 22.3 | 22.4 | 20.7 | | extracted array | folding bench |
+| Noise figure with the termination (dB) | ≤ 8.5 | 9.06 | 9.54 | 9.15 | | model | model bench |
+| Power, both clocks running (mW) | ≤ 23 | 22.95 | | | | extracted array | gain bench |
+| Carrier over other in-band tones (dB) | ≥ 20 | 41.8 | 34.2 | 41.8 | 32.5 | extracted array | concurrent bench |
+| Model less transistors, conversion gain (dB) | ≤ 1 | 0.57 | 0.76 | 0.32 | | model and extracted array | gain and model benches |
+| Largest baseband spur below the carrier (dB, project row) | ≥ 30 | 16.5 | 8.6 | 15.2 | 12.6 | extracted array | concurrent bench |
 | I/Q balance of the array alone (dB) | ≥ 40 | 65.2 | 65.8 | 64.7 | | Magic's extraction | array bench |
 | TIA differential phase margin (deg) | ≥ 55 | 60.4 | 60.3 | 60.2 | | schematic | tia_loop bench |
 | TIA common-mode phase margin (deg) | ≥ 45 | 64.7 | 71.8 | 55.4 | | schematic | tia_loop bench |
@@ -101,13 +99,14 @@ e74145e.
 | VCP regulator phase margin (deg, project row) | ≥ 45 | 71.0 | 82.8 | 71.7 | | bias schematic, extracted array | bias_loop bench |
 | VMID buffer phase margin (deg, project row) | ≥ 45 | 114.9 | 119.9 | 104.1 | | bias schematic, extracted array | bias_loop bench |
 | LNTA outputs' distance to their window, every frozen code (V, project rows) | ≥ 0 | 0.270 | 0.151 | 0.316 | 0.151 | bias schematic, extracted array | array_dc bench |
+| LO starts from a supply ramp without the four phases in order, of three (project rows) | 0 | 0 | 0 | 0 | 0 | schematic | lo_start bench |
 
 The noise figure and the baseband spur miss their limits and are open items. The noise figure is an
 estimate from .noise: ngspice has no periodic noise analysis and its devices are silent in transient,
 so the model carries each contributor's noise density from .noise runs at frozen codes through the
 LNTA codes, the LO windows and the TIAs. At typical the termination and the source each contribute
-1.37 (relative to the source's own noise at the carrier alone, at 290 K), the cells 2.6 to 2.8, the
-TIAs 2.1 to 2.3 and R_DC, C_AC and the switches 0.2. The TIA share grows to 3.4 to 3.5 at slow_cold, where the
+1.36 (relative to the source's own noise at the carrier alone, at 290 K), the cells 2.6 to 2.8, the
+TIAs 2.2 to 2.3 and R_DC, C_AC and the switches 0.2. The TIA share grows to 3.4 to 3.5 at slow_cold, where the
 low rsil corner takes 32% off the feedback resistance and so 3.3 dB off the gain.
 
 The mismatch samples at slow_cold and fast_hot, on the extracted array, are recorded by
@@ -136,7 +135,7 @@ the B lines).
 
 ## Power
 
-At typical with both clocks running the branch takes 22.9 mW, of which 1.0 mW is the sequencer (a plain
+At typical with both clocks running the branch takes 22.95 mW, of which 0.97 mW is the sequencer (a plain
 synthesis of its RTL on the kit's cells at 1.2 GHz, without the routed enable lanes' larger drivers)
 and the rest the analog blocks: the array and its rails, four TIAs of
 1.5 mA each, the LO generator and the bias, whose pMOS replica runs at a cell's 0.5 mA.
@@ -241,5 +240,6 @@ is simulated in every whole-branch run.
 
 ![The four LO phases at the mixer switches at typical](lo_phases.png)
 
-The plots are made by `scripts/plots.py` from the output folder of `signoff run signoff/grovemix.toml`
+The plots are made by `scripts/plots.py` from the output folder of `signoff run signoff/grovemix.toml`,
+here that of the CI run of 94902f1
 (`make plots`).
