@@ -72,9 +72,9 @@ was the project's extracted netlist in every whole-branch and model run.
 | TIA differential phase margin | ≥ 55° | 60.4 | 60.3 | 60.2 | | schematic | tia_loop |
 | TIA common-mode phase margin | ≥ 45° | 64.7 | 71.8 | 55.4 | | schematic | tia_loop |
 | TIA start-up, later of two starts | ≤ 50 ns | 37.4 | 40.8 | 42.7 | | schematic | tia_start |
-| VCN regulator phase margin (project row) | ≥ 45° | 66.3 | 71.7 | 67.5 | | bias schematic, extracted array | bias_loop |
-| VCP regulator phase margin (project row) | ≥ 45° | 71.0 | 82.8 | 71.7 | | bias schematic, extracted array | bias_loop |
-| VMID buffer phase margin (project row) | ≥ 45° | 114.9 | 119.9 | 104.1 | | bias schematic, extracted array | bias_loop |
+| VCN regulator phase margin | ≥ 45° | 66.3 | 71.7 | 67.5 | | bias schematic, extracted array | bias_loop |
+| VCP regulator phase margin | ≥ 45° | 71.0 | 82.8 | 71.7 | | bias schematic, extracted array | bias_loop |
+| VMID buffer phase margin | ≥ 45° | 114.9 | 119.9 | 104.1 | | bias schematic, extracted array | bias_loop |
 | LNTA outputs' distance to their window at every frozen code (project rows) | ≥ 0 V | 0.270 | 0.151 | 0.316 | 0.151 | bias schematic, extracted array | array_dc |
 | LO starts from a supply ramp without the four phases in order, of three (project rows) | 0 | 0 | 0 | 0 | 0 | schematic | lo_start |
 | Sequencer testbench failures, enable bits unknown after reset | 0, 0 | 0, 0 | | | | RTL | sequencer |

@@ -95,9 +95,9 @@ on a clean clone of commit 94902f1, unless the run column says otherwise.
 | TIA differential phase margin (deg) | ≥ 55 | 60.4 | 60.3 | 60.2 | | schematic | tia_loop bench |
 | TIA common-mode phase margin (deg) | ≥ 45 | 64.7 | 71.8 | 55.4 | | schematic | tia_loop bench |
 | TIA start-up, later of two starts (ns) | ≤ 50 | 37.4 | 40.8 | 42.7 | | schematic | tia_start bench |
-| VCN regulator phase margin (deg, project row) | ≥ 45 | 66.3 | 71.7 | 67.5 | | bias schematic, extracted array | bias_loop bench |
-| VCP regulator phase margin (deg, project row) | ≥ 45 | 71.0 | 82.8 | 71.7 | | bias schematic, extracted array | bias_loop bench |
-| VMID buffer phase margin (deg, project row) | ≥ 45 | 114.9 | 119.9 | 104.1 | | bias schematic, extracted array | bias_loop bench |
+| VCN regulator phase margin (deg) | ≥ 45 | 66.3 | 71.7 | 67.5 | | bias schematic, extracted array | bias_loop bench |
+| VCP regulator phase margin (deg) | ≥ 45 | 71.0 | 82.8 | 71.7 | | bias schematic, extracted array | bias_loop bench |
+| VMID buffer phase margin (deg) | ≥ 45 | 114.9 | 119.9 | 104.1 | | bias schematic, extracted array | bias_loop bench |
 | LNTA outputs' distance to their window, every frozen code (V, project rows) | ≥ 0 | 0.270 | 0.151 | 0.316 | 0.151 | bias schematic, extracted array | array_dc bench |
 | LO starts from a supply ramp without the four phases in order, of three (project rows) | 0 | 0 | 0 | 0 | 0 | schematic | lo_start bench |
 
