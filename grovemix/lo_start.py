@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import waves
+from . import measure, waves
 from .measure import MeasureError
 
 F_LO = 700e6
@@ -29,14 +29,9 @@ def rising_edges(time, value, level):
 def checked(table):
     """Time, the threshold and the four phases, once the table is checked."""
     time = waves.column(table, "time")
-    supply = waves.column(table, "v(vdd)")
-    phases = [waves.column(table, name) for name in PHASES]
-    if not np.all(np.isfinite(np.stack([time, supply, *phases]))):
-        raise MeasureError("the waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must rise strictly")
-    if time[-1] - time[0] < LAST:
-        raise MeasureError(f"the run holds {(time[-1] - time[0]) * 1e9:.2f} ns, less than the last {LAST * 1e9:.0f} ns")
+    columns = np.column_stack([waves.column(table, name) for name in ("v(vdd)", *PHASES)])
+    time, columns = measure.window(time, columns, time[0], LAST)
+    supply, phases = columns[:, 0], list(columns[:, 1:].T)
     return time, 0.5 * float(np.mean(supply[time >= time[-1] - LAST])), phases
 
 

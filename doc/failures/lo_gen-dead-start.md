@@ -6,7 +6,7 @@ Started from a supply ramp with the 1.4 GHz clock running and no initial conditi
 The benches had not shown it, because each of them set the divider state by `.ic`. The first reading of the state at slow_cold was the metastable point of an exactly symmetric netlist, which mismatch would leave. That reading was wrong.
 
 ## Cause
-Each latch drives its two outputs by two separate clocked inverters, and only the keepers tie the outputs to each other, in the holding half period. A state in which each latch's two outputs are equal is carried round the ring unchanged: both inverting stages pass the common mode, so the common-mode loop is a latch of its own. The keepers, 1 µm and 2 µm wide in a stack, could not pull two equal outputs from the rail to the trip point within a hold phase (0.38 V of about 0.5 V at slow_cold), so their gain never acted on the difference, and the data inverters, driven far past their trip point, crushed it again. The divider stayed dead even with 1 mV put between the outputs at slow_cold, at ss 1.08 V 85 °C and at typical.
+Each latch drives its two outputs by two separate clocked inverters, and only the keepers tie the outputs to each other, in the holding half period. A state in which each latch's two outputs are equal is carried round the ring unchanged: both inverting stages pass the common mode, so the common-mode loop is a latch of its own. The keepers, 1 µm and 2 µm wide in a stack, could not pull two equal outputs from the rail to the trip point within a hold phase (0.38 V of about 0.5 V at slow_cold), so their gain never acted on the difference, and the data inverters, driven far past their trip point, crushed it again. Started in that state by `.ic` with 1 mV between the master outputs, the divider stayed dead for 20 ns at slow_cold, at ss 1.08 V 85 °C and at typical (nominal devices).
 
 ## Fix
 The keepers are 3 µm nMOS and 3 µm pMOS, which take two equal outputs to the trip point early in the hold phase and split them there. Keepers that strong, clocked with the data inverters, fought the data inverters at each clock edge: the gap at slow_cold grew from 18 to 39 ps and the quadrature spread of the eight samples grew by about a fifth at slow_cold. The keepers therefore take their clock from the first clock buffer stage, one stage early, so they are off before the data inverters drive, and that stage is 3 µm and 6 µm wide so that it carries them. One master keeper is 1% wider than the other, so that equal outputs split the same way without mismatch. Exactly symmetric, the divider took up to 18 ns at slow_cold to leave the equal state on the simulator's rounding alone; with the 1% it leaves in 2.8 ns at slow_cold, slow_cold passives and ss 1.08 V 85 °C.
