@@ -54,7 +54,7 @@ extraction of the array alone, and the sequencer rows on its RTL (Icarus) and on
 layout (flow). The mismatch column holds the worst of eight fixed-seed samples at the typical corner.
 `signoff` labels every figure of `signoff/grovemix.toml` as schematic in its table, because that
 configuration is of kind models and draws only one of its cells; the run folders show that the array
-was the project's extracted netlist in every whole-branch and model run.
+was the project's extracted netlist in every whole-branch and model run. The whole-branch figures drive the enables from eight sg13g2_buf_4 in place of the sequencer's routed output stage, and the folding, spur and sideband figures depend on that drive.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ was the project's extracted netlist in every whole-branch and model run.
 | Sequencer testbench failures, enable bits unknown after reset | 0, 0 | 0, 0 | | | | RTL | sequencer |
 | Sequencer codes out of order after freeze | 0 | 0 | | | | RTL | freeze_exit |
 | Routed sequencer: routing violations, worst slack at the slow and fast libraries | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.021, 0.126 | | | | routed | flow |
-| Routed enable spread at the slow and fast libraries (project rows) | ≤ 10 ps | 7.83, 5.89 | | | | routed | flow |
+| Routed enable spread at the slow and fast libraries, at the sequencer's ports, each line a lumped load without its coupling to the neighbouring lines (project rows) | ≤ 10 ps | 7.83, 5.89 | | | | routed | flow |
 
 The noise figure misses the specification's 8.5 dB at every corner and is open in `signoff/pending`,
 with three recorded attempts (see Model below). The planted faults in `signoff/grovemix.toml` (the TIA
@@ -308,8 +308,8 @@ both in Icarus.
 `flow/run` takes the sequencer through the kit's stock OpenROAD flow and times the routed layout at
 the kit's slow and fast libraries with a 5% derate (flow/README.md). Each enable leaves through a lane
 of its own, its register and a driver chain at the die's edge beside its pin, so that the routed
-clock-to-enable delays of the eight enables spread by 7.8 ps at the slow and 5.9 ps at the fast library with the enable
-lines' loads. The whole-branch benches still drive the array through eight sg13g2_buf_4, and these do
+clock-to-enable delays of the eight enables spread by 7.8 ps at the slow and 5.9 ps at the fast library,
+at the sequencer's ports, each line a lumped load without its coupling to the neighbouring lines. The whole-branch benches still drive the array through eight sg13g2_buf_4, and these do
 not match the lanes: by the kit's typical Liberty tables with the same loads, a sg13g2_buf_4 drives a
 B line about 100 ps (rising) and 80 ps (falling) ahead of an A line. The I and Q lines of a group carry
 the same load, so this skew shapes both LNTAs' staircases alike and does not unbalance them, but the

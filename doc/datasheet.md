@@ -77,7 +77,7 @@ block simulations at the same corner), the schematic, or the extracted layout of
 whole-branch figures run on Magic's extraction of the drawn array, with each device's fingers merged,
 and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The mismatch
 column holds the worst of eight fixed-seed samples at typical. Every figure below comes from `.ci/run`
-on a clean clone of commit 94902f1, unless the run column says otherwise.
+on a clean clone of commit 94902f1, unless the run column says otherwise. The whole-branch figures drive the enables from eight sg13g2_buf_4 in place of the sequencer's routed output stage, and the folding, spur and sideband figures depend on that drive.
 
 | Row | Limit | typical | slow_cold | fast_hot | mismatch | Made on | Run |
 |---|---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ with the kit's stock OpenROAD flow at 1.2 GHz and times the routed layout at the
 | Detailed-routing violations | 0 | 0 | flow bench |
 | Worst slack, slow library | ≥ 0 ns | 0.0205 ns (setup) | flow bench |
 | Worst slack, fast library | ≥ 0 ns | 0.1262 ns (hold) | flow bench |
-| Spread of the eight clock-to-enable delays, slow and fast library (project rows) | ≤ 10 ps | 7.83 ps, 5.89 ps | flow bench |
+| Spread of the eight clock-to-enable delays, slow and fast library, at the sequencer's ports, each line a lumped load without its coupling to the neighbouring lines (project rows) | ≤ 10 ps | 7.83 ps, 5.89 ps | flow bench |
 
 The routed sequencer is 95.0 µm by 98.3 µm. Each enable leaves through a register and driver chain of
 its own at the die's edge, one chain for each group's line load (0.43 pF on the A lines and 0.29 pF on

@@ -70,7 +70,7 @@ and the same as a run by hand before them, from the routed layout with the flow'
 | Figure | Slow library | Fast library |
 |---|---|---|
 | Worst slack | 0.0205 ns (setup) | 0.1262 ns (hold) |
-| Enable spread | 7.83 ps | 5.89 ps |
+| Enable spread, at the sequencer's ports, each line a lumped load without its coupling to the neighbouring lines | 7.83 ps | 5.89 ps |
 | Routing violations | 0 | |
 
 The die is 95.04 µm by 98.28 µm and holds 125 cells besides the fill cells. A run of `flow/run` by hand took 2 min 32 s
