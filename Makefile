@@ -5,13 +5,12 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIB_TYPICAL = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
 .PHONY: all test unit signoff branch blocks startup reltol window corner-samples window-samples lo-start-samples crossed mismatch-blocks clean freeze-exit layout overlap layout-png tester sequencer-bench plots flow
 
-all: build/sequencer.vvp build/sequencer_cells.spice layout
+all: build/sequencer.vvp build/sequencer_routed.spice layout
 
 # drawn array, Magic's extraction, and the same with each device's fingers merged (the netlist signed off)
 layout: build/gds/gm_array.gds build/extracted/gm_array_merged.spice
@@ -31,15 +30,21 @@ build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# sequencer on the kit's cells, for its power
-build/sequencer_cells.v: rtl/sequencer.sv
-	@mkdir -p build
-	TMPDIR=/tmp yosys -q -l build/synth.log -p "read_slang $<; synth -top sequencer -flatten; \
-	  dfflibmap -liberty $(LIB_TYPICAL); abc -liberty $(LIB_TYPICAL); opt_clean; \
-	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; stat; write_verilog -noattr $@"
+# routed sequencer on the kit's cells, with its clock tree, enable lanes and wiring, for its power
+# The flow's netlist and SPEF are copied out of build/flow, which flow/run empties when it runs again.
+# Its lanes (each enable's register and driver chain) and its clock tree are fed from supply pins of
+# their own, so that the power run reads them apart.
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/sequencer/base
+build/routed/sequencer.v build/routed/sequencer.spef &: rtl/sequencer.sv flow/run flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl)
+	@mkdir -p build/routed
+	flow/run > build/routed/flow.log
+	cp $(FLOW_RESULTS)/6_final.v build/routed/sequencer.v
+	cp $(FLOW_RESULTS)/6_final.spef build/routed/sequencer.spef
 
-build/sequencer_cells.spice: build/sequencer_cells.v grovemix/netlist.py
-	$(PYTHON) -m grovemix.netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+build/sequencer_routed.spice: build/routed/sequencer.v build/routed/sequencer.spef grovemix/netlist.py
+	$(PYTHON) -m grovemix.netlist build/routed/sequencer.v $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
+	  --spef build/routed/sequencer.spef --group 'VDD_LANES=^en_(lane[0-7]_drive[1-3]|[0-7]_+DFF)' \
+	  --group 'VDD_CLOCK=^clk(buf|load)'
 
 # unit tests, then every configuration in signoff/
 test: unit signoff

@@ -33,15 +33,17 @@ aseq [d_clk d_rst_n d_freeze d_code2 d_code1 d_code0] [d_en7 d_en6 d_en5 d_en4 d
 aseq_out [d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0] [q7 q6 q5 q4 q3 q2 q1 q0] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=30p t_fall=30p)
 
-* kit output buffers of the sequencer
-xbuf0 en0 q0 vdd 0 sg13g2_buf_4
-xbuf1 en1 q1 vdd 0 sg13g2_buf_4
-xbuf2 en2 q2 vdd 0 sg13g2_buf_4
-xbuf3 en3 q3 vdd 0 sg13g2_buf_4
-xbuf4 en4 q4 vdd 0 sg13g2_buf_4
-xbuf5 en5 q5 vdd 0 sg13g2_buf_4
-xbuf6 en6 q6 vdd 0 sg13g2_buf_4
-xbuf7 en7 q7 vdd 0 sg13g2_buf_4
+* kit output buffers in place of the sequencer's routed output stage, fed by a source that follows VDD
+* (and its ramp) but is not counted: the gain bench counts the routed stage from benches/sequencer_power.sp
+estand vdd_stand 0 vdd 0 1
+xbuf0 en0 q0 vdd_stand 0 sg13g2_buf_4
+xbuf1 en1 q1 vdd_stand 0 sg13g2_buf_4
+xbuf2 en2 q2 vdd_stand 0 sg13g2_buf_4
+xbuf3 en3 q3 vdd_stand 0 sg13g2_buf_4
+xbuf4 en4 q4 vdd_stand 0 sg13g2_buf_4
+xbuf5 en5 q5 vdd_stand 0 sg13g2_buf_4
+xbuf6 en6 q6 vdd_stand 0 sg13g2_buf_4
+xbuf7 en7 q7 vdd_stand 0 sg13g2_buf_4
 
 * next stage, 100 fF on every output
 xload_ii_p bb_ii_p 0 cap_cmim w=8u l=8u

@@ -448,3 +448,8 @@ the runs named, on the extracted array with the other blocks' schematics.
        outputs.
      - Stronger keepers, clocked one stage early, one of them 1% wider.
      - ``lo_start`` rows; ``make lo-start-samples``; ``make crossed``.
+   * - E11
+     - medium
+     - power_mw left out the routed sequencer's enable lanes and clock tree (24.19 mW with them).
+     - The gain bench runs the routed netlist and wiring into the extracted enable lines.
+     - The power row, open with three attempts.

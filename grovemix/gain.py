@@ -11,7 +11,9 @@ from .measure import MeasureError
 from .spice import KIT_CELLS, ROOT, SimulationError, body, simulate
 
 SEQUENCER_VVP = ROOT / "build" / "sequencer.vvp"
-SEQUENCER_CELLS = ROOT / "build" / "sequencer_cells.spice"
+SEQUENCER_CELLS = ROOT / "build" / "sequencer_routed.spice"
+# the sequencer's supplies in benches/sequencer_power.sp
+SEQUENCER_PARTS = ("lanes", "clock", "logic")
 
 
 def link_cosim(lines, folder):
@@ -24,17 +26,20 @@ def link_cosim(lines, folder):
     return [line.replace(str(SEQUENCER_VVP), "./sequencer.vvp") for line in lines]
 
 
-def sequencer_mw(header, vdd, folder):
-    """Supply power of the sequencer's kit-cell netlist at the branch's clock, from a short run."""
+def sequencer_mw(header, netlist, vdd, folder):
+    """{part: mW} of the routed sequencer at the branch's clock, driving the array's enable lines, from a short run."""
     if not SEQUENCER_CELLS.is_file():
         raise SimulationError(f"{SEQUENCER_CELLS} is missing: run make first")
-    lines = ["* sequencer power", f".include {header}", f".include {os.path.expandvars(KIT_CELLS)}",
-             f".include {SEQUENCER_CELLS}"] + body(ROOT / "benches" / "sequencer_power.sp")
-    log = simulate("sequencer_power", lines, folder)
-    found = re.findall(r"^seq_idd\s*=\s*(\S+)", log, re.M)
-    if len(found) != 1:
-        raise SimulationError("the sequencer run printed no single seq_idd")
-    return -1e3 * float(found[0]) * vdd
+    lines = ["* sequencer power", f".include {header}", f".include {netlist}", f".include {os.path.expandvars(KIT_CELLS)}",
+             f".include {SEQUENCER_CELLS}", f".include {ROOT / 'circuits' / 'grovemix.spice'}"]
+    log = simulate("sequencer_power", lines + body(ROOT / "benches" / "sequencer_power.sp"), folder)
+    parts = {}
+    for part in SEQUENCER_PARTS:
+        found = re.findall(rf"^{part}_idd\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise SimulationError(f"the sequencer run printed no single {part}_idd")
+        parts[part] = -1e3 * float(found[0]) * vdd
+    return parts
 
 
 def main():
@@ -49,7 +54,7 @@ def main():
     run = Run(waves.read(folder / "waves.txt"), "gain")
     low, high = run.gains_db()
     branch = run.supply_mw(vdd)
-    sequencer = sequencer_mw(header, vdd, folder)
+    sequencer = sequencer_mw(header, netlist, vdd, folder)
 
     # the model's own block runs at this corner
     parameters = blocks.simulate_parameters(folder, header, netlist, os.environ["SIGNOFF_TEMP"])
@@ -61,8 +66,10 @@ def main():
     print(f"cg_high_db = {high:.6g}")
     print(f"cg_flatness_db = {abs(high - low):.6g}")
     print(f"branch_power_mw = {branch:.6g}")
-    print(f"sequencer_power_mw = {sequencer:.6g}")
-    print(f"power_mw = {branch + sequencer:.6g}")
+    for part, power in sequencer.items():
+        print(f"sequencer_{part}_mw = {power:.6g}")
+    print(f"sequencer_power_mw = {sum(sequencer.values()):.6g}")
+    print(f"power_mw = {branch + sum(sequencer.values()):.6g}")
     print(f"model_cg_low_db = {model_low:.6g}")
     print(f"model_cg_high_db = {model_high:.6g}")
     print(f"model_error_db = {max(abs(model_low - low), abs(model_high - high)):.6g}")

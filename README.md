@@ -64,7 +64,7 @@ was the project's extracted netlist in every whole-branch and model run. The who
 | Sideband rejection, worse carrier | ≥ 30 dB | 40.5 | 34.3 | 41.8 | 31.3 | extracted array | concurrent |
 | Folding of a 650 MHz tone | ≥ 16 dB | 22.3 | 22.4 | 20.7 | | extracted array | folding |
 | Noise figure with the termination (model, estimate from .noise) | ≤ 8.5 dB | 9.06 | 9.54 | 9.15 | | extracted array (block runs) | model |
-| Power with both clocks running | ≤ 23 mW | 22.95 | | | | extracted array | gain |
+| Power with both clocks running: branch, sequencer's enable lanes, its clock tree, the rest of it | ≤ 23 mW | 24.19: 21.28, 1.14, 1.20, 0.57 | | | | extracted array, routed sequencer | gain |
 | Carrier over other in-band tones | ≥ 20 dB | 41.8 | 34.2 | 41.8 | 32.5 | extracted array | concurrent |
 | Model less transistors, conversion gain | ≤ 1 dB | 0.57 | 0.76 | 0.32 | | extracted array | gain |
 | Largest baseband spur below the carrier (project row) | ≥ 30 dB | 16.5 | 8.6 | 15.2 | 12.6 | extracted array | concurrent |
@@ -97,11 +97,13 @@ couple (about 79 fF a pair) and so delay an I line and a Q line differently. Wit
 that the extracted devices lose put back (`make overlap`), the sideband rejection at slow_cold is
 29.0 dB, under the limit, so that row is open in `signoff/pending`. Shielding every enable line and
 driving it from sg13g2_buf_16 gave 45.7 dB at slow_cold in one run, with a larger spur, and is not
-adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power of 22.95 mW is 21.98 mW of the branch
-(about 0.5 mW of it in the bias block's pMOS replica, which now runs at a cell's 0.5 mA) and 0.97 mW of the
-sequencer, taken from a short run of its netlist on the PDK's standard cells at the same corner and
-clock. The sequencer's figure is that of a plain synthesis of its RTL, not of the
-routed layout with its enable lanes, whose larger drivers are not counted yet.
+adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power misses the specification's 23 mW and is open in `signoff/pending`: 24.19 mW at typical
+is 21.28 mW of the branch and 2.91 mW of the routed sequencer, whose eight enable lanes (each register
+and driver chain, into the array's extracted enable lines) take 1.14 mW, its clock tree of
+sg13g2_buf_16 with the kit buffer at its clock pin 1.20 mW and the rest of its logic 0.57 mW (gain bench
+at typical; the sequencer from a short run of the flow's routed netlist, with each net's routed wiring
+from the flow's SPEF). Three recorded attempts (doc/attempts/power-1.md to power-3.md) did not bring it
+to 23 mW without breaking a row that holds.
 
 Each whole-branch run prints `settle_mv`, the largest drift across its window (6.9 mV at typical,
 4.5 mV at slow_cold and 11.6 mV at fast_hot in the concurrent runs of the CI run above, and up to
@@ -232,7 +234,7 @@ While you design, run one bench at one corner, for example
 
 | Make target | What it does |
 |---|---|
-| `make` | compiles the sequencer for d_cosim, synthesizes it onto the kit's cells for the power run, and draws and extracts the array |
+| `make` | compiles the sequencer for d_cosim, runs its flow (`flow/run`) for the routed netlist and wiring that the power run uses, and draws and extracts the array |
 | `make layout` | the array's GDS, Magic's extraction of it, and the netlist with merged fingers that the whole branch runs on |
 | `make layout-png` | the picture of the array in doc/gm_array.png |
 | `make overlap` | RF load and the slow_cold gain and concurrent figures with the extracted array's gate overlap put back, recorded in doc/results/gate_overlap.md |
@@ -367,7 +369,7 @@ the largest drift across the window of a TIA output common mode, an LNTA output 
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| gain (command) | 560 and 860 MHz, a short run of the kit-cell sequencer for its power, and the model's block runs | cg_low_db, cg_high_db, cg_flatness_db, power_mw, model_error_db |
+| gain (command) | 560 and 860 MHz, a short run of the routed sequencer into the LNTA pair's enable lines for its power, and the model's block runs | cg_low_db, cg_high_db, cg_flatness_db, power_mw, model_error_db |
 | concurrent | 560 and 870 MHz | sbr_db, sir_db, spur_db |
 | concurrent_late | the concurrent bench, 50 ns longer | its figures in the usual window and in one 50 ns later |
 | folding | 560 and 660 MHz | fold_650_db |

@@ -87,7 +87,7 @@ on a clean clone of commit 94902f1, unless the run column says otherwise. The wh
 | Sideband rejection, worse carrier (dB) | ≥ 30 | 40.5 | 34.3 | 41.8 | 31.3 | extracted array | concurrent bench |
 | Folding of a 650 MHz tone (dB) | ≥ 16 | 22.3 | 22.4 | 20.7 | | extracted array | folding bench |
 | Noise figure with the termination (dB) | ≤ 8.5 | 9.06 | 9.54 | 9.15 | | model | model bench |
-| Power, both clocks running (mW) | ≤ 23 | 22.95 | | | | extracted array | gain bench |
+| Power, both clocks running (mW): branch, sequencer's enable lanes, its clock tree, the rest of it | ≤ 23 | 24.19: 21.28, 1.14, 1.20, 0.57 | | | | extracted array, routed sequencer | gain bench |
 | Carrier over other in-band tones (dB) | ≥ 20 | 41.8 | 34.2 | 41.8 | 32.5 | extracted array | concurrent bench |
 | Model less transistors, conversion gain (dB) | ≤ 1 | 0.57 | 0.76 | 0.32 | | model and extracted array | gain and model benches |
 | Largest baseband spur below the carrier (dB, project row) | ≥ 30 | 16.5 | 8.6 | 15.2 | 12.6 | extracted array | concurrent bench |
@@ -135,10 +135,20 @@ the B lines).
 
 ## Power
 
-At typical with both clocks running the branch takes 22.95 mW, of which 0.97 mW is the sequencer (a plain
-synthesis of its RTL on the kit's cells at 1.2 GHz, without the routed enable lanes' larger drivers)
-and the rest the analog blocks: the array and its rails, four TIAs of
-1.5 mA each, the LO generator and the bias, whose pMOS replica runs at a cell's 0.5 mA.
+At typical with both clocks running the branch and its sequencer take 24.19 mW, over the 23 mW
+limit (gain bench at typical, extracted array; the sequencer from the flow's routed netlist and
+wiring):
+
+| Part | Power (mW) |
+|---|---|
+| Branch from VDD, IREF included: the array and its rails, four TIAs (about 1.4 mA each by their mirror ratios), the LO generator and the bias | 21.28 |
+| Sequencer's eight enable lanes (register and driver chain each), into the array's extracted enable lines | 1.14 |
+| Sequencer's clock tree (five sg13g2_buf_16 and three dummy loads) and the kit buffer at its clock pin | 1.20 |
+| Rest of the sequencer's logic | 0.57 |
+| Total | 24.19 |
+
+The routed wiring inside the sequencer is counted; the wiring between the sequencer and the array is
+not drawn yet.
 
 ## Power-up
 
