@@ -45,7 +45,8 @@ EN6 = Q_N_A and EN7 = Q_N_B, where group A is five cells and group B two cells o
 ## Results
 
 The figures below come from the run of `signoff run` on both configurations that `.ci/run` made on a
-clean clone of commit 94902f1 with an empty HOME. The whole-branch rows (gain, concurrent, folding)
+clean clone of commit 94902f1 with an empty HOME, but for the power row, which comes from the README's
+main command (`scripts/branch`) on a fresh clone of 030fba0. The whole-branch rows (gain, concurrent, folding)
 run on the drawn array's extracted netlist, with Magic's capacitance and each device's fingers merged,
 and on the schematics of the blocks that are not drawn (bias, LO generator, mixers, TIAs). The model's
 block runs use the same netlists. The TIA rows run on the TIA's schematic, the bias loop and output
@@ -64,7 +65,7 @@ was the project's extracted netlist in every whole-branch and model run. The who
 | Sideband rejection, worse carrier | ≥ 30 dB | 40.5 | 34.3 | 41.8 | 31.3 | extracted array | concurrent |
 | Folding of a 650 MHz tone | ≥ 16 dB | 22.3 | 22.4 | 20.7 | | extracted array | folding |
 | Noise figure with the termination (model, estimate from .noise) | ≤ 8.5 dB | 9.06 | 9.54 | 9.15 | | extracted array (block runs) | model |
-| Power with both clocks running: branch, sequencer's enable lanes, its clock tree, the rest of it | ≤ 23 mW | 24.19: 21.28, 1.14, 1.20, 0.57 | | | | extracted array, routed sequencer | gain |
+| Power with both clocks running: branch, sequencer's enable lanes, its clock tree, the rest of it | ≤ 23 mW | 24.19: 21.28, 1.14, 1.20, 0.57 | | | | extracted array, routed sequencer | gain (main command, 030fba0) |
 | Carrier over other in-band tones | ≥ 20 dB | 41.8 | 34.2 | 41.8 | 32.5 | extracted array | concurrent |
 | Model less transistors, conversion gain | ≤ 1 dB | 0.57 | 0.76 | 0.32 | | extracted array | gain |
 | Largest baseband spur below the carrier (project row) | ≥ 30 dB | 16.5 | 8.6 | 15.2 | 12.6 | extracted array | concurrent |
@@ -101,7 +102,7 @@ adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power misses the spe
 is 21.28 mW of the branch and 2.91 mW of the routed sequencer, whose eight enable lanes (each register
 and driver chain, into the array's extracted enable lines) take 1.14 mW, its clock tree of
 sg13g2_buf_16 with the kit buffer at its clock pin 1.20 mW and the rest of its logic 0.57 mW (gain bench
-at typical; the sequencer from a short run of the flow's routed netlist, with each net's routed wiring
+at typical in the main command's run on 030fba0; the sequencer from a short run of the flow's routed netlist, with each net's routed wiring
 from the flow's SPEF). Three recorded attempts (doc/attempts/power-1.md to power-3.md) did not bring it
 to 23 mW without breaking a row that holds.
 
@@ -172,9 +173,13 @@ the whole-branch benches allow 60 minutes a run. The gain bench also runs the mo
 simulations, about 1 to 2 CPU-minutes, and so does the model bench at each corner; the flow script
 takes 1 to 2.5 minutes.
 
+`.ci/run` on a clean clone of 030fba0 with an empty HOME, with the routed sequencer's power run in the gain bench, passed
+after 84.1 minutes of wall time and 536 CPU-minutes (32,035 s user and 153 s system) on 8 cores, two
+by-hand sequencer_power runs sharing the cores for its first four minutes; for about 2 CPU-minutes of
+added work it took twice the CPU of 94902f1's run, which points to slower cores on that machine.
 `.ci/run` on a clean clone of 94902f1 with an empty HOME took 40.5 minutes of wall time and 252
 CPU-minutes (15,032 s user and 73 s system) on 8 cores, with nothing else running, and gave every
-figure of the table above; each of its eleven lo_start runs took 1.5 to 2.1 minutes from its deck to its
+figure of the table above but the power row; each of its eleven lo_start runs took 1.5 to 2.1 minutes from its deck to its
 post script's log, on shared cores. A clean clone of
 e74145e, before the lo_start rows, took 36.2 minutes and 200 CPU-minutes, and one of 3d40750, before
 the bias loop and output window rows, 49.0 minutes and 273 CPU-minutes. The machine of those runs has faster cores than the earlier one: on it each
@@ -220,9 +225,10 @@ results table:
 It prints the rows as `signoff sim` judges them and the table that it writes, and exits with the
 status of `signoff sim`. A non-zero exit means that a row missed at typical or that a run failed; a
 missed row may still be one of the open items in `signoff/pending`, which `signoff run` reports as
-OPEN. At present the baseband spur row misses at typical, so the command exits 1: on a fresh clone of
-94902f1 with an empty HOME it did so after 12.1 minutes of wall time and 31.5 CPU-minutes on 8 cores,
-set-up and build included, with nothing else running. `make branch` runs the same benches, and make then exits 2.
+OPEN. At present the baseband spur and power rows miss at typical, so the command exits 1: on a fresh
+clone of 030fba0 with an empty HOME it did so after 11.5 minutes of wall time and 28.4 CPU-minutes
+(1,692 s user and 10 s system) on 8 cores, set-up, build and the sequencer's flow included, with
+nothing else running. `make branch` runs the same benches, and make then exits 2.
 
 and one command does the same set-up and runs the tests, first the unit tests of the measurement code,
 then `signoff run` on every configuration in `signoff/`:

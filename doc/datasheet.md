@@ -87,7 +87,7 @@ on a clean clone of commit 94902f1, unless the run column says otherwise. The wh
 | Sideband rejection, worse carrier (dB) | ≥ 30 | 40.5 | 34.3 | 41.8 | 31.3 | extracted array | concurrent bench |
 | Folding of a 650 MHz tone (dB) | ≥ 16 | 22.3 | 22.4 | 20.7 | | extracted array | folding bench |
 | Noise figure with the termination (dB) | ≤ 8.5 | 9.06 | 9.54 | 9.15 | | model | model bench |
-| Power, both clocks running (mW): branch, sequencer's enable lanes, its clock tree, the rest of it | ≤ 23 | 24.19: 21.28, 1.14, 1.20, 0.57 | | | | extracted array, routed sequencer | gain bench |
+| Power, both clocks running (mW): branch, sequencer's enable lanes, its clock tree, the rest of it | ≤ 23 | 24.19: 21.28, 1.14, 1.20, 0.57 | | | | extracted array, routed sequencer | gain bench, `scripts/branch` on a fresh clone of 030fba0 |
 | Carrier over other in-band tones (dB) | ≥ 20 | 41.8 | 34.2 | 41.8 | 32.5 | extracted array | concurrent bench |
 | Model less transistors, conversion gain (dB) | ≤ 1 | 0.57 | 0.76 | 0.32 | | model and extracted array | gain and model benches |
 | Largest baseband spur below the carrier (dB, project row) | ≥ 30 | 16.5 | 8.6 | 15.2 | 12.6 | extracted array | concurrent bench |
@@ -136,8 +136,8 @@ the B lines).
 ## Power
 
 At typical with both clocks running the branch and its sequencer take 24.19 mW, over the 23 mW
-limit (gain bench at typical, extracted array; the sequencer from the flow's routed netlist and
-wiring):
+limit (gain bench at typical in `scripts/branch` on a fresh clone of 030fba0, extracted array; the
+sequencer from the flow's routed netlist and wiring):
 
 | Part | Power (mW) |
 |---|---|
