@@ -11,7 +11,7 @@ from .measure import MeasureError
 from .spice import KIT_CELLS, ROOT, SimulationError, body, simulate
 
 SEQUENCER_VVP = ROOT / "build" / "sequencer.vvp"
-SEQUENCER_CELLS = ROOT / "build" / "sequencer_routed.spice"
+SEQUENCER_ROUTED = ROOT / "build" / "sequencer_routed.spice"
 # the sequencer's supplies in benches/sequencer_power.sp
 SEQUENCER_PARTS = ("lanes", "clock", "logic")
 
@@ -28,10 +28,10 @@ def link_cosim(lines, folder):
 
 def sequencer_mw(header, netlist, vdd, folder):
     """{part: mW} of the routed sequencer at the branch's clock, driving the array's enable lines, from a short run."""
-    if not SEQUENCER_CELLS.is_file():
-        raise SimulationError(f"{SEQUENCER_CELLS} is missing: run make first")
+    if not SEQUENCER_ROUTED.is_file():
+        raise SimulationError(f"{SEQUENCER_ROUTED} is missing: run make first")
     lines = ["* sequencer power", f".include {header}", f".include {netlist}", f".include {os.path.expandvars(KIT_CELLS)}",
-             f".include {SEQUENCER_CELLS}", f".include {ROOT / 'circuits' / 'grovemix.spice'}"]
+             f".include {SEQUENCER_ROUTED}", f".include {ROOT / 'circuits' / 'grovemix.spice'}"]
     log = simulate("sequencer_power", lines + body(ROOT / "benches" / "sequencer_power.sp"), folder)
     parts = {}
     for part in SEQUENCER_PARTS:

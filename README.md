@@ -98,13 +98,13 @@ couple (about 79 fF a pair) and so delay an I line and a Q line differently. Wit
 that the extracted devices lose put back (`make overlap`), the sideband rejection at slow_cold is
 29.0 dB, under the limit, so that row is open in `signoff/pending`. Shielding every enable line and
 driving it from sg13g2_buf_16 gave 45.7 dB at slow_cold in one run, with a larger spur, and is not
-adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power misses the specification's 23 mW and is open in `signoff/pending`: 24.19 mW at typical
-is 21.28 mW of the branch and 2.91 mW of the routed sequencer, whose eight enable lanes (each register
-and driver chain, into the array's extracted enable lines) take 1.14 mW, its clock tree of
-sg13g2_buf_16 with the kit buffer at its clock pin 1.20 mW and the rest of its logic 0.57 mW (gain bench
-at typical in the main command's run on 030fba0; the sequencer from a short run of the flow's routed netlist, with each net's routed wiring
-from the flow's SPEF). Three recorded attempts (doc/attempts/power-1.md to power-3.md) did not bring it
-to 23 mW without breaking a row that holds.
+adopted yet (doc/attempts/sbr-extracted-1.md to -3.md). The power misses the specification's 23 mW and is open in
+`signoff/pending`; the table gives it as the branch and the routed sequencer's three parts: its eight
+enable lanes (each register and driver chain, into the array's extracted enable lines), its clock tree
+of sg13g2_buf_16 with the kit buffer at its clock pin, and the rest of its logic, from a short run of
+the flow's routed netlist with each net's routed wiring from the flow's SPEF. Three recorded attempts
+(doc/attempts/power-1.md to power-3.md) did not bring it to 23 mW; the best, a smaller TIA tail and
+output stage, reached 23.16 mW (gain bench at typical, extracted array, not kept).
 
 Each whole-branch run prints `settle_mv`, the largest drift across its window (6.9 mV at typical,
 4.5 mV at slow_cold and 11.6 mV at fast_hot in the concurrent runs of the CI run above, and up to
